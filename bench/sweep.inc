@@ -1,0 +1,18 @@
+* Threshold search at each pair of temps and vdds, keeping each threshold's span.
+let top = ideal - 1
+let bottom = ideal + 1
+let condition = 0
+while condition < length(temps)
+  let temp_now = temps[condition]
+  let vdd_now = vdds[condition]
+.include bisect.inc
+  let up = found gt top
+  let top = up * found + (1 - up) * top
+  let down = found lt bottom
+  let bottom = down * found + (1 - down) * bottom
+  let error_now_mv = vecmax(abs(found - ideal)) * 1000
+  print temp_now vdd_now error_now_mv
+  let condition = condition + 1
+end
+let shift_mv = vecmax(top - bottom) * 1000
+print shift_mv undecided

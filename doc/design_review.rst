@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan of azflash was reviewed before design work, and a second review of the
+plan and the specification followed. Each case below failed the plan as first
+written. The table gives the fix and the run or test that now covers the case.
+Severity is the one given at the review.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ph_a fell before ph_o, so the plate switch charge and the plate kT/C were
+       stored on Cs and then removed by ph_b: about 0.6 mV sigma at the fast
+       corner and a supply-dependent part near 1.4 mV where the tap and vin
+       sources differ.
+     - serious
+     - Phases end auto-zero in the order ph_g, ph_o, ph_a, ph_b. The controller
+       builds the order from gate delays in kit cells.
+     - ``ph_o_to_ph_a_ps`` and ``ph_a_to_ph_b_ps`` printed by the ramp bench on
+       transistors; the threshold and supply benches drive vin through 1 kOhm and
+       the taps from the ladder (2 to 8 kOhm).
+   * - R2
+     - The gain in front of the latch was taken as 6 with beta 0.8; a 4 um2
+       StrongARM pair and a 100 fF Cs gave 4.7 to 5.3 at the fast corner, and the
+       drift budget left out the fall of the gain with temperature.
+     - serious
+     - Pair at L 0.5 um, Cs 150 fF, loads near 40 kOhm.
+     - Threshold row at the fast corner and drift row (both run over corners and
+       mismatch by ``signoff run``); the gain is printed by the noise bench.
+   * - R3
+     - 100 Ohm in each reference source against an 8 kOhm ladder moved the end
+       taps by 0.6 mV.
+     - serious
+     - Segments of 4 kOhm (2 uA), end error 0.15 mV.
+     - The threshold benches drive vrefp and vrefn through 100 Ohm.
+   * - R4
+     - At 20 MS/s the preamp could not recover from a large overdrive within one
+       slot, so a threshold remembered the previous input.
+     - serious at 20 MS/s
+     - Equaliser across the preamp outputs at the start of auto-zero, ph_o at
+       least 25 ns at 20 MS/s.
+     - The thresholds_fast bench precedes each decision with a conversion at the
+       far end of the window. The same test at 10 MS/s and the slow corner is not
+       run yet.
+   * - R5
+     - A mode change during a conversion, or the first conversion after reset,
+       gave a decision without auto-zero with valid high.
+     - minor
+     - Modes are sampled at the start of auto-zero, reset holds the auto-zero
+       state, and valid stays low until one whole auto-zero has run.
+     - The RTL testbench toggles az_en and rate in the compare slot and checks
+       the first code after reset; the ramp bench prints ``first_valid_ns`` on
+       transistors.
+   * - R6
+     - The controller as kit cells at 18 flip-flops made the ramp too slow for CI.
+     - serious
+     - Ten flip-flops, no thermometer register, a ramp of about 27 conversions,
+       and a bisection of 8 conversions.
+     - ``make ctrl-count`` prints the MOSFET count; ``.ci/run`` prints each
+       step's wall time and the longest bench run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With ph_o and ph_e swapped where the controller meets the slices, Cs stores
+       nothing and auto-zero cancels no offset, yet the threshold rows pass (their
+       bench drives its own phases) and the ramp passes (it had no mismatch).
+     - serious
+     - The ramp counts a wrong code at any of the eight code centres as a missing
+       code, and it runs again with fixed-seed mismatch.
+     - Row ``ramp_mismatch`` of the project's configuration. Whether the two seeds
+       fail with auto-zero off is recorded in the datasheet.
+   * - S2
+     - After power-up, vcm charges 6 pF from 10 uA for about 0.4 us while the
+       controller already flags codes valid.
+     - serious
+     - rst_n must stay low for at least 2 us after vdd, the references and ibias
+       are valid (datasheet, Ports).
+     - Row ``startup`` of the project's configuration: a transistor run from 0 V
+       that checks the first valid code.
+   * - S3
+     - The 20 MS/s slots were undefined, so the thresholds_fast bench could use
+       phases that the controller cannot make.
+     - minor
+     - The controller's 20 MS/s slot table is in the datasheet, and the
+       thresholds_fast bench uses those slots.
+     - The RTL testbench checks the 20 MS/s slot table; thresholds_fast follows
+       it. No transistor run uses the controller with rate high yet.

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while designing azflash, with its cause and the fix
+that went in.
+
+Switch terminals in the wrong order
+  The first operating point of the slice had both preamp outputs at 0.16 V and the
+  pair in triode. The transmission gates had been written as drain, source, gate,
+  while the kit's MOSFETs take drain, gate, source, bulk, so every switch shorted a
+  phase line to a signal node. The switch lines were rewritten in the kit's order.
+
+Hysteresis from the SR latch load
+  With a NAND SR latch straight on the StrongARM outputs, a slice with -8 mV at the
+  latch input still set its output high. The NAND input whose stack was conducting
+  loaded one StrongARM output more than the other, so the latch favoured its last
+  decision by about 10 mV. Two equal inverters now buffer the StrongARM outputs,
+  and a NOR SR latch sits behind them.
+
+Kickback on the floating latch inputs
+  After that fix, thresholds in the seven-slice bench still sat up to 1.6 mV off,
+  and a slice with -1.5 mV at the latch input decided high. The latch inputs see
+  Cs in series with only a few fF at the preamp outputs, so the 0.2 V common-mode
+  kickback of the StrongARM came back differentially, larger than the signal and
+  of the opposite sign. A 120 fF MIM now loads each preamp output, and the
+  StrongARM pair went from 4u/1u to 2u/2u (same area, half the overlap). The
+  threshold error without mismatch fell to 0.2 mV at typical.
+
+Preamp in triode at 1.08 V and 125 C
+  The noise bench showed a gain of 0.7 from vin to the latch input at the slow
+  corner and 125 C. The replica's 30 kOhm put 0.33 V across the tail, and the
+  50 kOhm loads dropped 0.65 V, which left the input pair 40 mV of drain-source
+  voltage. The replica resistor is now 20 kOhm, the loads 40 kOhm, and the tail
+  16u/2u (mirrored 2:1 from an 8u/2u diode), so the pair keeps its gain near 7.
+
+Bias resistors of the noise bench too large
+  The noise bench biases the floating gates and latch inputs through noiseless
+  resistors. At 1 TOhm the junction leakage of the off switches lifted the gates by
+  0.4 V at 125 C and the gain collapsed. They are 100 MOhm now, which moves a node
+  by a few mV and puts the high-pass corner near 10 kHz, far below the 1 MHz
+  lower end of the noise integral.
+
+Comparisons in the ngspice control language
+  The first bisection moved every threshold by the same wrong amount. In a
+  .control block, "a > b" redirects output to a file named b, so the comparison
+  never ran. The benches use the operators gt and lt.

@@ -1,0 +1,203 @@
+// Phase generator and thermometer encoder of the azflash window flash ADC.
+// A three-bit Gray counter, two bits on the rising and one on the falling clock
+// edge, walks the 12.5 ns half-cycle slots so that one flip-flop changes per slot
+// and the phase decode cannot glitch. A hand-built stage orders the end of
+// auto-zero by gate delay (ph_o falls, then ph_a, then ph_b rises), and the code is
+// the bubble-corrected thermometer counted to binary, registered once per conversion.
+//
+// Slot states {upper, middle, half}, slot 0 begins at a rising edge:
+//   10 MS/s  slots 0..7 = 000 001 011 010 110 111 101 100
+//   20 MS/s  slots 0..3 = 000 001 101 100
+//
+// az_en is sampled where auto-zero starts at 10 MS/s, the falling edge into slot 3.
+// At 20 MS/s auto-zero starts on a rising edge, so az_en is sampled on the falling
+// edge into slot 1 and a latch holds byp back until slot 2. rate is sampled on the
+// rising edge that ends auto-zero: the two auto-zero lengths, 5 and 2 slots, differ
+// in edge parity, so a new rate can only start at a conversion boundary anyway.
+//
+// Bubble correction: each level becomes the majority of itself and its two
+// neighbours (1 below therm[0], 0 above therm[6]); code is the number of the highest
+// level left at 1, so an ideal thermometer of k ones gives k.
+
+module azflash_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       az_en,
+  input  logic       rate,
+  input  logic [6:0] therm,
+  output logic       ph_b,
+  output logic       ph_l,
+  output logic       ph_e,
+  output logic       ph_g,
+  output logic       ph_o,
+  output logic       ph_a,
+  output logic       byp,
+  output logic [2:0] code,
+  output logic       valid
+);
+
+  localparam logic [2:0] SLOT0 = 3'b000;
+  localparam logic [2:0] SLOT1 = 3'b001;
+  localparam logic [2:0] SLOT2 = 3'b011;
+  localparam logic [2:0] SLOT3 = 3'b010;
+  localparam logic [2:0] SLOT5 = 3'b111;
+  localparam logic [2:0] SLOT7 = 3'b100;
+
+  logic       upper, middle, half;
+  logic [2:0] slot;
+  logic       fast;
+  logic       bypass_sampled;
+  logic       armed;
+  logic       code_edge;
+
+  assign slot = {upper, middle, half};
+
+  // Reset holds slot 4. Either edge may come first after its release: a rising
+  // edge holds slot 4, a falling edge moves on to slot 5.
+
+  // rising-edge bits advance from odd slots, hold in even slots
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      {upper, middle} <= 2'b11;
+    end else begin
+      case (slot)
+        SLOT1:   {upper, middle} <= fast ? 2'b10 : 2'b01;
+        SLOT3:   {upper, middle} <= 2'b11;
+        SLOT5:   {upper, middle} <= 2'b10;
+        SLOT7:   {upper, middle} <= 2'b00;
+        default: ;
+      endcase
+    end
+  end
+
+  // falling-edge bit toggles in even slots, holds in odd slots
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) half <= 1'b0;
+    else        half <= ~(upper ^ middle);
+  end
+
+  // rate of the conversion starting at slot 0
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)             fast <= 1'b0;
+    else if (slot == SLOT7) fast <= rate;
+  end
+
+  // bypass for the coming auto-zero
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)                                       bypass_sampled <= 1'b0;
+    else if (slot == SLOT2 || (slot == SLOT0 && fast)) bypass_sampled <= ~az_en;
+  end
+
+  azflash_ctrl_phases phases (
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .upper          (upper),
+    .middle         (middle),
+    .half           (half),
+    .fast           (fast),
+    .bypass_sampled (bypass_sampled),
+    .ph_b           (ph_b),
+    .ph_l           (ph_l),
+    .ph_e           (ph_e),
+    .ph_g           (ph_g),
+    .ph_o           (ph_o),
+    .ph_a           (ph_a),
+    .byp            (byp)
+  );
+
+  // bubble correction and count
+  function automatic logic [2:0] therm_to_code(input logic [6:0] levels);
+    logic [8:0] padded;
+    logic       below, level, above;
+    logic [2:0] top;
+    padded = {1'b0, levels, 1'b1};
+    top    = '0;
+    for (int i = 0; i < 7; i++) begin
+      {above, level, below} = padded[i +: 3];
+      if ((below & level) | (level & above) | (below & above)) top = 3'(i + 1);
+    end
+    return top;
+  endfunction
+
+  // code at slot 4, fast slot 2; valid from the second code after reset
+  assign code_edge = (slot == SLOT3) || (slot == SLOT1 && fast);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= '0;
+      valid <= 1'b0;
+      armed <= 1'b0;
+    end else begin
+      valid <= code_edge & armed;
+      if (code_edge) begin
+        code  <= therm_to_code(therm);
+        armed <= 1'b1;
+      end
+    end
+  end
+
+endmodule
+
+// Phase decode and end-of-auto-zero ordering from kit cells, which synthesis keeps
+// as they are. Each decode term is a sum of products in which neighbouring slots
+// share a product, so one state bit changing cannot glitch it; at the slot 0 edge,
+// where fast may change together with upper, half is low and blocks every term
+// holding fast.
+// ph_a holds itself while the delayed ph_o is high, ph_b waits for the delayed ph_a,
+// and ph_o waits for the delayed ph_b, which also lets byp settle first when the
+// bypass turns on at the start of auto-zero. The latch carries the sampled bypass
+// to the rising edge that starts auto-zero at 20 MS/s; the switch takes the
+// flip-flop directly while middle is high (slots 2-5 at 10 MS/s), and both its
+// inputs are equal whenever middle changes.
+module azflash_ctrl_phases (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic upper,
+  input  logic middle,
+  input  logic half,
+  input  logic fast,
+  input  logic bypass_sampled,
+  output logic ph_b,
+  output logic ph_l,
+  output logic ph_e,
+  output logic ph_g,
+  output logic ph_o,
+  output logic ph_a,
+  output logic byp
+);
+
+  logic upper_n, half_n;
+  logic b_window, latch_n, equalise_n, short_n, fast_start_n;
+  logic bypass_late, a_hold_n, ph_o_delayed, ph_a_delayed, ph_b_delayed;
+
+  (* keep *) sg13g2_inv_1         upper_inverter (.Y(upper_n), .A(upper));
+  (* keep *) sg13g2_inv_1         half_inverter  (.Y(half_n), .A(half));
+
+  // slots 0-2, fast 0-1
+  (* keep *) sg13g2_a21oi_1       b_decode       (.Y(b_window), .A1(middle), .A2(half_n), .B1(upper));
+  // slot 2, fast 1
+  (* keep *) sg13g2_o21ai_1       l_term         (.Y(latch_n), .A1(middle), .A2(fast), .B1(half));
+  (* keep *) sg13g2_nor2_1        l_decode       (.Y(ph_l), .A(upper), .B(latch_n));
+  // fast 2
+  (* keep *) sg13g2_nand3_1       fast_term      (.Y(fast_start_n), .A(fast), .B(upper), .C(half));
+  // slot 3
+  (* keep *) sg13g2_nand3_1       e_term         (.Y(equalise_n), .A(middle), .B(upper_n), .C(half_n));
+  (* keep *) sg13g2_nand2_1       e_decode       (.Y(ph_e), .A(equalise_n), .B(fast_start_n));
+  // slots 3-5
+  (* keep *) sg13g2_o21ai_1       g_term         (.Y(short_n), .A1(upper), .A2(half_n), .B1(middle));
+  (* keep *) sg13g2_nand2_1       g_decode       (.Y(ph_g), .A(short_n), .B(fast_start_n));
+
+  // bypass
+  (* keep *) sg13g2_dlhrq_1       bypass_latch   (.Q(bypass_late), .D(bypass_sampled), .GATE(clk), .RESET_B(rst_n));
+  (* keep *) sg13g2_mux2_1        bypass_switch  (.X(byp), .A0(bypass_late), .A1(bypass_sampled), .S(middle));
+
+  // non-overlap
+  (* keep *) sg13g2_nor3_1        o_gate         (.Y(ph_o), .A(b_window), .B(byp), .C(ph_b_delayed));
+  (* keep *) sg13g2_dlygate4sd3_1 o_delay        (.X(ph_o_delayed), .A(ph_o));
+  (* keep *) sg13g2_a21oi_1       a_hold         (.Y(a_hold_n), .A1(ph_a), .A2(ph_o_delayed), .B1(upper));
+  (* keep *) sg13g2_nor2_1        a_gate         (.Y(ph_a), .A(a_hold_n), .B(ph_b));
+  (* keep *) sg13g2_dlygate4sd3_1 a_delay        (.X(ph_a_delayed), .A(ph_a));
+  (* keep *) sg13g2_nor2b_1       b_gate         (.Y(ph_b), .A(ph_a_delayed), .B_N(b_window));
+  (* keep *) sg13g2_dlygate4sd1_1 b_delay        (.X(ph_b_delayed), .A(ph_b));
+
+endmodule

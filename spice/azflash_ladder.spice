@@ -1,0 +1,25 @@
+* azflash reference ladder: eight rppd segments with dummy ends
+.subckt azflash_ladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vss
+* 4 kOhm segments at 2 um width: 2 uA from the references, end taps move 0.15 mV with 100 Ohm sources
+xr1 vrefn t1 vss rppd w=2u l=30.5u
+xr2 t1 t2 vss rppd w=2u l=30.5u
+xr3 t2 t3 vss rppd w=2u l=30.5u
+xr4 t3 t4 vss rppd w=2u l=30.5u
+xr5 t4 t5 vss rppd w=2u l=30.5u
+xr6 t5 t6 vss rppd w=2u l=30.5u
+xr7 t6 t7 vss rppd w=2u l=30.5u
+xr8 t7 vrefp vss rppd w=2u l=30.5u
+
+* dummies, shorted
+xrdn vrefn vrefn vss rppd w=2u l=30.5u
+xrdp vrefp vrefp vss rppd w=2u l=30.5u
+
+* estimated wire loads: tap lines run to the slices
+cw1 t1 vss 10f
+cw2 t2 vss 10f
+cw3 t3 vss 10f
+cw4 t4 vss 10f
+cw5 t5 vss 10f
+cw6 t6 vss 10f
+cw7 t7 vss 10f
+.ends azflash_ladder
