@@ -1,8 +1,8 @@
 * Bench phases at 10 MS/s, in the controller's slots of 12.5 ns, from the auto-zero state
 * The run starts in slot 3; slot 0 of the compare starts at tcmp.
 .param tcmp=62.5n
-* gaps between ph_o, ph_a and ph_b as the controller makes them on transistors at typical
-.param oa=0.6n ab=0.65n
+* gaps between ph_o, ph_a and ph_b as the controller makes them in the converter at typical
+.param oa=0.86n ab=1.02n
 .param tstop={tcmp+39n}
 vpe ph_e 0 pwl(0 {vdd} 12.5n {vdd} {12.5n+tr} 0)
 vpg ph_g 0 pwl(0 {vdd} 37.5n {vdd} {37.5n+tr} 0)

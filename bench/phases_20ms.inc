@@ -2,8 +2,8 @@
 * Two conversions: the first at the far end of the window, the second the decision.
 .param tcmp=25n tnext=50n
 * gaps between ph_o, ph_a and ph_b, and from ph_b falling to ph_a rising, as the
-* controller makes them on transistors at typical
-.param oa=0.6n ab=0.65n ba=0.3n
+* controller makes them at typical
+.param oa=0.86n ab=1.02n ba=0.3n
 .param tstop={tnext+tcmp+39n}
 vpe ph_e 0 pwl(0 {vdd} 12.5n {vdd} {12.5n+tr} 0 {tnext} 0 {tnext+tr} {vdd} {tnext+12.5n} {vdd} {tnext+12.5n+tr} 0)
 vpg ph_g 0 pwl(0 {vdd} 12.5n {vdd} {12.5n+tr} 0 {tnext} 0 {tnext+tr} {vdd} {tnext+12.5n} {vdd} {tnext+12.5n+tr} 0)

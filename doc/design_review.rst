@@ -87,22 +87,26 @@ Second review
        bench drives its own phases) and the ramp passes (it had no mismatch).
      - serious
      - The ramp counts a wrong code at any of the eight code centres as a missing
-       code, and it runs again with fixed-seed mismatch.
-     - Row ``ramp_mismatch`` of the project's configuration. Whether the two seeds
-       fail with auto-zero off is recorded in the datasheet.
+       code, and a bench of the eight code centres runs with fixed-seed mismatch.
+     - Row ``centres_mismatch`` of the project's configuration: the whole
+       converter converts the eight code centres at three fixed seeds. With
+       az_en low the same bench missed 3 to 4 codes at each seed
+       (``signoff sim centres --corner tt --samples 3 --at azen=0``), so the
+       row fails when auto-zero does not work.
    * - S2
      - After power-up, vcm charges 6 pF from 10 uA for about 0.4 us while the
        controller already flags codes valid.
      - serious
      - rst_n must stay low for at least 2 us after vdd, the references and ibias
-       are valid (datasheet, Ports).
+       are valid (README, Ports).
      - Row ``startup`` of the project's configuration: a transistor run from 0 V
        that checks the first valid code.
    * - S3
      - The 20 MS/s slots were undefined, so the thresholds_fast bench could use
        phases that the controller cannot make.
      - minor
-     - The controller's 20 MS/s slot table is in the datasheet, and the
-       thresholds_fast bench uses those slots.
+     - The controller's 20 MS/s slot table is in the README (Timing), and the
+       thresholds_fast bench uses those slots and the controller's gaps between
+       ph_o, ph_a and ph_b.
      - The RTL testbench checks the 20 MS/s slot table; thresholds_fast follows
        it. No transistor run uses the controller with rate high yet.

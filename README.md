@@ -28,9 +28,42 @@ the decision.
 ## Results
 
 Figures at the typical corner (tt, 1.2 V, 25 C) come from the schematic netlists,
-with no layout extracted yet. Each names the run that made it.
+with no layout extracted yet, and each names the `signoff sim` run that made it.
+The sign-off run in CI repeats every row at its corners and seeds; rows that it
+does not meet yet stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Run |
+|---|---|---|---|
+| threshold: worst \|threshold - ideal\| after auto-zero, 8 seeds | 4 mV | 0.97 mV | `signoff sim signoff/azflash.toml thresholds --corner tt` |
+| drift: worst span of a threshold, -40 to 125 C, 4 seeds | 1.5 mV | 0.63 mV | `signoff sim signoff/azflash.toml drift --corner tt` |
+| supply: worst span of a threshold, 1.08 to 1.32 V, 2 seeds | 1.5 mV | 0.44 mV | `signoff sim signoff/azflash.toml supply --corner tt` |
+| noise: input-referred at 125 C, .noise plus kT/C (an estimate) | 0.6 mV rms | 0.32 mV rms | `signoff sim signoff/azflash.toml noise` |
+| ramp_tt: missing codes along the ramp | 0 | 0 | `signoff sim signoff/azflash.toml ramp --corner tt` |
+| monotonic_tt: steps down along the ramp | 0 | 0 | same run |
+| power: supply and references at 10 MS/s | 500 uW | 281 uW | `signoff sim signoff/azflash.toml power` |
+| model_agreement | 1 mV | pending: no model yet | |
+| dnl (stretch) | 0.25 LSB | pending: no model yet | |
+| threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | 1.66 mV (slow corner) | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
+| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | |
+| centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
+| startup (project row): error of the first valid code after power-up | 0 | 0 | `signoff sim signoff/azflash.toml startup` |
+
+Other figures of the same runs:
+
+| Figure | Typical | Run |
+|---|---|---|
+| raw threshold error with auto-zero off (az_en low), worst of 8 seeds | 4.72 mV | `signoff sim signoff/azflash.toml thresholds --corner tt --samples 8 --at azen=0` |
+| centres bench with auto-zero off, 3 seeds | 3 to 4 codes wrong | `signoff sim signoff/azflash.toml centres --corner tt --samples 3 --at azen=0` |
+| ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 858 ps, 1019 ps | ramp run above |
+| ph_b rise to ph_l rise | 23.3 ns | ramp run above |
+| first valid code after reset release (conversion 1 is not flagged) | 205 ns | ramp run above |
+| vcm when reset is released 2 us after power-up | 0.528 V | startup run above |
+| gain from vin to the latch input (2 alpha A beta) at 125 C | 6.76 | noise run above |
+| controller | 77 cells, 10 flip-flops, 1 latch, 698 MOSFETs | `make ctrl-count` |
+
+Junction areas come from the kit's own defaults, which compute them when as and
+ad are zero; an operating point of one slice at typical shows 3.2 fF of drain
+junction on each input device.
 
 ## Use
 
@@ -84,6 +117,13 @@ edge that starts slot 4 (slot 2 at 20 MS/s).
 | ph_g | gates shorted to vcm | 3 to 5 | 2 |
 | ph_o | storage plates held at vcm | 3 to 7 | 2 to 3 |
 | ph_a | plates at auto-zero position | 4 to 7 | 2 to 3 |
+
+Reset holds the auto-zero state of slot 4. az_en is sampled at the start of
+auto-zero at 10 MS/s, and at the falling edge into slot 1 at 20 MS/s, where a
+latch holds it until auto-zero starts. rate is sampled at the rising edge that
+ends auto-zero, since the two rates' auto-zero phases end on edges of different
+parity, so a new rate takes effect from the compare phase that follows a whole
+auto-zero. Neither mode can change a decision in progress.
 
 ## Files
 
