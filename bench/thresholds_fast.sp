@@ -18,9 +18,6 @@ let tstop = 101.5n
 let temp_now = -999
 let vdd_now = 0
 .include bisect.inc
-let error = (found - ideal) * 1000
-let error_mv = vecmax(abs(error))
-print error
-print error_mv undecided
+.include errors.inc
 .endc
 .end

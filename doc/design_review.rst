@@ -26,9 +26,11 @@ First review
      - serious
      - Phases end auto-zero in the order ph_g, ph_o, ph_a, ph_b. The controller
        builds the order from gate delays in kit cells.
-     - ``ph_o_to_ph_a_ps`` and ``ph_a_to_ph_b_ps`` printed by the ramp bench on
-       transistors; the threshold and supply benches drive vin through 1 kOhm and
-       the taps from the ladder (2 to 8 kOhm).
+     - ``ph_o_to_ph_a_ps`` and ``ph_a_to_ph_b_ps``, printed by the ramp bench on
+       transistors at every corner (858 and 1019 ps at tt, 1223 and 1525 ps at
+       ss_cold, 748 and 790 ps at ff_hot, ``signoff sim ramp``); the threshold and
+       supply benches drive vin through 1 kOhm and the taps from the ladder (2 to
+       8 kOhm).
    * - R2
      - The gain in front of the latch was taken as 6 with beta 0.8; a 4 um2
        StrongARM pair and a 100 fF Cs gave 4.7 to 5.3 at the fast corner, and the
@@ -42,7 +44,9 @@ First review
        taps by 0.6 mV.
      - serious
      - Segments of 4 kOhm (2 uA), end error 0.15 mV.
-     - The threshold benches drive vrefp and vrefn through 100 Ohm.
+     - The threshold benches drive vrefp and vrefn through 100 Ohm. Without
+       mismatch the thresholds at typical run from +0.16 mV at t1 to -0.16 mV at
+       t7 (``signoff sim thresholds --corner tt --samples 0``).
    * - R4
      - At 20 MS/s the preamp could not recover from a large overdrive within one
        slot, so a threshold remembered the previous input.

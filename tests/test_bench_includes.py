@@ -1,0 +1,165 @@
+"""Known answers for the ngspice includes of the benches: threshold search, errors, sweep and noise sum."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+IDEAL = [0.576 + 0.008 * k for k in range(7)]
+RESOLUTION_MV = 16 / 2**9
+
+
+def comparators(offsets_mv, slopes_mv_per_v=None, drifts_uv_per_k=None, stuck=()):
+    """Behavioural stand-ins for the seven slices: q is vdd when vin is above its threshold."""
+    slopes = slopes_mv_per_v or [0] * 7
+    drifts = drifts_uv_per_k or [0] * 7
+    lines = []
+    for k in range(7):
+        threshold = (f"{IDEAL[k] + offsets_mv[k] / 1000:.7f} + {slopes[k] / 1000:g} * (v(vdd) - 1.2)"
+                     f" + {drifts[k] * 1e-6:g} * (temper - 25)")
+        level = "v(vdd) / 2" if k in stuck else f"v(vs{k + 1}) > {threshold} ? v(vdd) : 0"
+        lines.append(f"bq{k + 1} q{k + 1} 0 v = {level}")
+    return "\n".join(lines)
+
+
+def deck(tmp_path, circuit, control):
+    sources = "\n".join(f"vi{k + 1} vs{k + 1} 0 {{v{k + 1}}}" for k in range(7))
+    text = f"""* search test
+.param vdd=1.2 {' '.join(f'v{k + 1}={IDEAL[k]}' for k in range(7))}
+vdd vdd 0 {{vdd}}
+{sources}
+{circuit}
+.control
+let ideal = 0.576 + 8m * vector(7)
+let tstop = 1n
+{control}
+.endc
+.end
+"""
+    path = tmp_path / "search.sp"
+    path.write_text(text)
+    return path
+
+
+def run(path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=path.parent)
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout):
+        figures[name] = float(value)
+    return figures, done.stdout + done.stderr
+
+
+def thresholds(tmp_path, circuit):
+    control = f"let temp_now = -999\nlet vdd_now = 0\n.include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc"
+    return run(deck(tmp_path, circuit, control))
+
+
+def test_each_threshold_found_within_resolution(tmp_path):
+    offsets = [2.1, -3.3, 0.02, 0.4, -0.7, 1.5, -3.9]
+    figures, log = thresholds(tmp_path, comparators(offsets))
+    for k, offset in enumerate(offsets):
+        assert figures[f"t{k + 1}_mv"] == pytest.approx(offset, abs=RESOLUTION_MV), log
+    assert figures["undecided"] == 0
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ([3.7, -1.0, 0, 0, 0, 0, -2.5], 3.7),
+    ([-2.5, 0, 0, 0, 0, -1.0, -3.7], 3.7),
+    ([1.2, 0, 0, 0, 0, 0, 0.6], 1.2),
+])
+def test_worst_error_is_largest_magnitude_in_either_order(tmp_path, offsets, worst):
+    figures, log = thresholds(tmp_path, comparators(offsets))
+    assert figures["error_mv"] == pytest.approx(worst, abs=RESOLUTION_MV), log
+
+
+def test_threshold_outside_window_reads_above_limit(tmp_path):
+    figures, log = thresholds(tmp_path, comparators([9.0, 0, 0, 0, 0, 0, -12.0]))
+    assert figures["t1_mv"] > 7.9 and figures["t7_mv"] < -7.9, log
+    assert figures["error_mv"] > 4
+
+
+def test_undecided_output_is_counted(tmp_path):
+    figures, log = thresholds(tmp_path, comparators([0] * 7, stuck=[3]))
+    assert figures["undecided"] == 8, log
+
+
+def test_missing_ideal_fails(tmp_path):
+    control = f"let temp_now = -999\nlet vdd_now = 0\n.include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc"
+    path = deck(tmp_path, comparators([0] * 7), control)
+    path.write_text(path.read_text().replace("let ideal = 0.576 + 8m * vector(7)\n", ""))
+    figures, log = run(path)
+    assert "error_mv" not in figures
+    assert re.search(r"(?i)error", log)
+
+
+def sweep(tmp_path, circuit, conditions):
+    control = f"{conditions}\n.include {BENCH}/sweep.inc"
+    return run(deck(tmp_path, circuit, control))
+
+
+@pytest.mark.parametrize("slopes, span", [
+    ([5, -10, 0, 0, 0, 0, 0], 2.4),
+    ([0, 0, 0, 0, 0, 5, -10], 2.4),
+    ([-2.5, 0, 0, 0, 0, 0, 5], 1.2),
+])
+def test_supply_span_is_worst_slice(tmp_path, slopes, span):
+    conditions = "compose vdds values 1.08 1.2 1.32\nlet temps = 0 * vdds - 999"
+    figures, log = sweep(tmp_path, comparators([0.5] * 7, slopes_mv_per_v=slopes), conditions)
+    assert figures["shift_mv"] == pytest.approx(span, abs=2 * RESOLUTION_MV), log
+
+
+def test_temperature_span(tmp_path):
+    conditions = "compose temps values -40 25 125\ncompose vdds values 0 0 0"
+    drifts = [10, 0, 0, -4, 0, 0, 0]
+    figures, log = sweep(tmp_path, comparators([0] * 7, drifts_uv_per_k=drifts), conditions)
+    assert figures["shift_mv"] == pytest.approx(10e-3 * 165, abs=2 * RESOLUTION_MV), log
+
+
+def noise_sum(tmp_path, gain, onoise_mv, c_store_ff, c_inner_ff, temp_c=125):
+    known = [f"let boltzmann_temp = 1.380649e-23 * ({temp_c} + 273.15)", f"let gain = {gain}",
+             f"let onoise_total = {onoise_mv}m", f"let c_store = {c_store_ff}f", f"let c_inner = {c_inner_ff}f"]
+    path = tmp_path / "noise_sum.sp"
+    path.write_text("* noise sum test\nv1 a 0 1\nr1 a 0 1k\n.control\n" + "\n".join(known)
+                    + f"\n.include {BENCH}/noise_sum.inc\n.endc\n.end\n")
+    return run(path)
+
+
+def expected_noise_mv(gain, onoise_mv, c_store_ff, c_inner_ff, temp_c=125):
+    kt = 1.380649e-23 * (temp_c + 273.15)
+    preamp = 2**0.5 * onoise_mv / gain
+    storage = (2 * kt / (c_store_ff * 1e-15)) ** 0.5 * 1e3 / gain
+    latch = (4 * kt / (2 * c_inner_ff * 1e-15)) ** 0.5 * 1e3 / gain
+    return preamp, storage, latch
+
+
+@pytest.mark.parametrize("gain, onoise_mv, c_store_ff, c_inner_ff", [(5, 1.0, 150, 3), (10, 0.3, 200, 6)])
+def test_noise_sum_known_answer(tmp_path, gain, onoise_mv, c_store_ff, c_inner_ff):
+    figures, log = noise_sum(tmp_path, gain, onoise_mv, c_store_ff, c_inner_ff)
+    preamp, storage, latch = expected_noise_mv(gain, onoise_mv, c_store_ff, c_inner_ff)
+    assert figures["preamp_mv"] == pytest.approx(preamp, rel=1e-4), log
+    assert figures["storage_mv"] == pytest.approx(storage, rel=1e-4)
+    assert figures["latch_mv"] == pytest.approx(latch, rel=1e-4)
+    assert figures["input_mv"] == pytest.approx((preamp**2 + storage**2 + latch**2) ** 0.5, rel=1e-4)
+
+
+def test_noise_sum_first_case_by_hand(tmp_path):
+    # 1 mV at the latch input, gain 5, 150 fF and 3 fF at 125 C
+    figures, log = noise_sum(tmp_path, 5, 1.0, 150, 3)
+    assert figures["preamp_mv"] == pytest.approx(0.2828, abs=1e-3), log
+    assert figures["storage_mv"] == pytest.approx(0.0541, abs=1e-3)
+    assert figures["latch_mv"] == pytest.approx(0.383, abs=2e-3)
+    assert figures["input_mv"] == pytest.approx(0.479, abs=2e-3)
+
+
+def test_noise_sum_without_gain_fails(tmp_path):
+    path = tmp_path / "noise_sum.sp"
+    path.write_text("* noise sum test\nv1 a 0 1\nr1 a 0 1k\n.control\nlet boltzmann_temp = 5.5e-21\n"
+                    f"let onoise_total = 1m\nlet c_store = 150f\nlet c_inner = 3f\n.include {BENCH}/noise_sum.inc\n.endc\n.end\n")
+    figures, log = run(path)
+    assert "input_mv" not in figures
+    assert re.search(r"(?i)error", log)

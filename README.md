@@ -29,32 +29,38 @@ the decision.
 
 Figures at the typical corner (tt, 1.2 V, 25 C) come from the schematic netlists,
 with no layout extracted yet, and each names the `signoff sim` run that made it.
-The sign-off run in CI repeats every row at its corners and seeds; rows that it
-does not meet yet stand in `signoff/pending` with their reason.
+The last column is the worst over the row's corners and seeds in the sign-off run
+of `.ci/run` (`signoff run -v signoff/azflash.toml`, on a clean clone). Rows not
+met yet stand in `signoff/pending` with their reason.
 
-| Row | Limit | Typical | Run |
-|---|---|---|---|
-| threshold: worst \|threshold - ideal\| after auto-zero, 8 seeds | 4 mV | 0.97 mV | `signoff sim signoff/azflash.toml thresholds --corner tt` |
-| drift: worst span of a threshold, -40 to 125 C, 4 seeds | 1.5 mV | 0.63 mV | `signoff sim signoff/azflash.toml drift --corner tt` |
-| supply: worst span of a threshold, 1.08 to 1.32 V, 2 seeds | 1.5 mV | 0.44 mV | `signoff sim signoff/azflash.toml supply --corner tt` |
-| noise: input-referred at 125 C, .noise plus kT/C (an estimate) | 0.6 mV rms | 0.32 mV rms | `signoff sim signoff/azflash.toml noise` |
-| ramp_tt: missing codes along the ramp | 0 | 0 | `signoff sim signoff/azflash.toml ramp --corner tt` |
-| monotonic_tt: steps down along the ramp | 0 | 0 | same run |
-| power: supply and references at 10 MS/s | 500 uW | 281 uW | `signoff sim signoff/azflash.toml power` |
-| model_agreement | 1 mV | pending: no model yet | |
-| dnl (stretch) | 0.25 LSB | pending: no model yet | |
-| threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | 1.66 mV (slow corner) | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
-| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | |
-| centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
-| startup (project row): error of the first valid code after power-up | 0 | 0 | `signoff sim signoff/azflash.toml startup` |
+| Row | Limit | Typical | Worst in sign-off | Run of the typical figure |
+|---|---|---|---|---|
+| threshold: worst \|threshold - ideal\| after auto-zero, 8 seeds | 4 mV | 0.97 mV | 1.41 mV (ff_hot, seed 1) | `signoff sim signoff/azflash.toml thresholds --corner tt` |
+| drift: worst span of a threshold, -40 to 125 C, 4 seeds | 1.5 mV | 0.63 mV | 0.63 mV (tt only) | `signoff sim signoff/azflash.toml drift --corner tt` |
+| supply: worst span of a threshold, 1.08 to 1.32 V, 2 seeds | 1.5 mV | 0.44 mV | 0.44 mV (tt, seed 1) | `signoff sim signoff/azflash.toml supply --corner tt` |
+| noise: input-referred at 125 C, .noise plus kT/C (an estimate) | 0.6 mV rms | 0.32 mV rms | 0.33 mV rms (ff_hot) | `signoff sim signoff/azflash.toml noise --corner tt` |
+| ramp_tt, ramp: missing codes along the ramp | 0 | 0 | 0 at every corner | `signoff sim signoff/azflash.toml ramp --corner tt` |
+| monotonic_tt, monotonic: steps down along the ramp | 0 | 0 | 0 at every corner | same run |
+| power: supply and references at 10 MS/s | 500 uW | 281 uW | 281 uW (tt only) | `signoff sim signoff/azflash.toml power` |
+| model_agreement | 1 mV | pending: no model yet | | |
+| dnl (stretch) | 0.25 LSB | pending: no model yet | | |
+| threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | 1.66 mV (ss_cold, seed 6) | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
+| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | | |
+| centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | 0 (tt only) | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
+| startup (project row): error of the first valid code after power-up | 0 | 0 | 0 (tt only) | `signoff sim signoff/azflash.toml startup` |
+
+The longest bench run in that sign-off was the ramp at ss_cold, 919 s, and the
+whole of `.ci/run` took 26 minutes on 8 cores.
 
 Other figures of the same runs:
 
 | Figure | Typical | Run |
 |---|---|---|
+| threshold errors without mismatch, t1 to t7: the ladder's end error from the 100 Ohm reference sources | +0.16 to -0.16 mV | `signoff sim signoff/azflash.toml thresholds --corner tt --samples 0` |
 | raw threshold error with auto-zero off (az_en low), worst of 8 seeds | 4.72 mV | `signoff sim signoff/azflash.toml thresholds --corner tt --samples 8 --at azen=0` |
 | centres bench with auto-zero off, 3 seeds | 3 to 4 codes wrong | `signoff sim signoff/azflash.toml centres --corner tt --samples 3 --at azen=0` |
 | ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 858 ps, 1019 ps | ramp run above |
+| the same at ss_cold and at ff_hot | 1223 ps, 1525 ps; 748 ps, 790 ps | `signoff sim signoff/azflash.toml ramp --corner ss_cold` (and `--corner ff_hot`) |
 | ph_b rise to ph_l rise | 23.3 ns | ramp run above |
 | first valid code after reset release (conversion 1 is not flagged) | 205 ns | ramp run above |
 | vcm when reset is released 2 us after power-up | 0.528 V | startup run above |
@@ -62,8 +68,9 @@ Other figures of the same runs:
 | controller | 77 cells, 10 flip-flops, 1 latch, 698 MOSFETs | `make ctrl-count` |
 
 Junction areas come from the kit's own defaults, which compute them when as and
-ad are zero; an operating point of one slice at typical shows 3.2 fF of drain
-junction on each input device.
+ad are zero. An operating point of one slice at typical, run by hand in ngspice
+outside the benches, showed 3.2 fF of drain junction on each input device and
+0.3 to 0.6 fF on the switches.
 
 ## Use
 
@@ -79,6 +86,12 @@ Run the tests:
 ```
 make test
 ```
+
+The tests run the controller's self-checking testbench in Icarus Verilog, on the
+RTL and on the synthesised netlist, and check the measurement code of the
+benches against known answers: the SPICE writer of the controller, the code
+counting of the ramp, and the ngspice includes that search the thresholds and sum
+the noise.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
