@@ -40,6 +40,14 @@ Bias resistors of the noise bench too large
   by a few mV and puts the high-pass corner near 10 kHz, far below the 1 MHz
   lower end of the noise integral.
 
+No operating point for the whole converter at the slow corner
+  At ss, 1.08 V and -40 C the operating point of the whole converter failed in
+  gmin and source stepping, and the transient fallback ended in NaN, so the ramp
+  gave no figure there. With ``noopiter`` in the sign-off options, which skips the
+  plain Newton iteration that ngspice tries first, dynamic gmin stepping
+  converged, and the ramp met its rows at ss_cold and ff_hot. Why the first
+  iteration spoils the stepping was not looked into.
+
 Comparisons in the ngspice control language
   The first bisection moved every threshold by the same wrong amount. In a
   .control block, "a > b" redirects output to a file named b, so the comparison

@@ -4,7 +4,7 @@
 xmd  ibias ibias vss vss sg13_lv_nmos w=8u l=2u       $ 10 uA diode; slice tails are 16u/2u for 20 uA
 xmm  pd vbn vss vss sg13_lv_nmos w=8u l=2u            $ 10 uA into the PMOS mirror
 xrf  ibias vbn vss rppd w=0.5u l=38u                  $ 20 kOhm with the tail gates filters kickback off the reference
-xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u
+xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u            $ PMOS diode, 1 um for mirror accuracy at 10 uA
 xmpr vcm pd vdd vdd sg13_lv_pmos w=4u l=1u            $ 10 uA into the replica
 
 * replica of one preamp half
