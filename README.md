@@ -49,8 +49,9 @@ met yet stand in `signoff/pending` with their reason.
 | centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | 0 (tt only) | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
 | startup (project row): error of the first valid code after power-up | 0 | 0 | 0 (tt only) | `signoff sim signoff/azflash.toml startup` |
 
-The longest bench run in that sign-off was the ramp at ss_cold, 919 s, and the
-whole of `.ci/run` took 26 minutes on 8 cores.
+In that run, on a clean clone of commit d50ee9f with nothing else on the machine,
+the whole of `.ci/run` took 21 minutes on 8 cores and its longest bench run, the
+ramp at ss_cold, 691 s.
 
 Other figures of the same runs:
 
