@@ -1,8 +1,8 @@
 * Bench phases at 20 MS/s, in the controller's slots of 12.5 ns, from the auto-zero state
 * Two conversions: the first at the far end of the window, the second the decision.
 .param tcmp=25n tnext=50n
-* gaps between ph_o, ph_a and ph_b, and from ph_b falling to ph_a rising, as the
-* controller makes them at typical
+* gaps between ph_o, ph_a and ph_b as the ramp bench measured them in the converter at
+* typical; ph_b falling to ph_a rising from the controller alone with 30 fF loads
 .param oa=0.86n ab=1.02n ba=0.3n
 .param tstop={tnext+tcmp+39n}
 vpe ph_e 0 pwl(0 {vdd} 12.5n {vdd} {12.5n+tr} 0 {tnext} 0 {tnext+tr} {vdd} {tnext+12.5n} {vdd} {tnext+12.5n+tr} 0)

@@ -68,7 +68,7 @@ First review
    * - R6
      - The controller as kit cells at 18 flip-flops made the ramp too slow for CI.
      - serious
-     - Ten flip-flops, no thermometer register, a ramp of about 27 conversions,
+     - Ten flip-flops, no thermometer register, a ramp of 19 conversions at half-LSB steps,
        and a bisection of 8 conversions.
      - ``make ctrl-count`` prints the MOSFET count; ``.ci/run`` prints each
        step's wall time and the longest bench run.

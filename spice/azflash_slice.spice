@@ -48,11 +48,11 @@ xrln vdd dp vss rppd w=0.5u l=78u                     $ matched to xrlp
 * output caps
 * Without them lp and ln see Cs in series with a few fF, so the StrongARM kickback
 * (0.2 V common mode) turned into a differential error larger than the signal.
-xcop dp vss cap_cmim w=9u l=9u                         $ 120 fF: 7 ns output pole at typical
+xcop dp vss cap_cmim w=9u l=9u                         $ 120 fF: output pole near 7 ns at typical, by hand from the loads and Cs
 xcon dn vss cap_cmim w=9u l=9u                         $ matched to xcop
 
 * equaliser
-xsep_n dp ph_e dn vss sg13_lv_nmos w=1u l=0.13u       $ clears the last overdrive in one slot; minimum L, its injection decays through the loads
+xsep_n dp ph_e dn vss sg13_lv_nmos w=1u l=0.13u       $ clears the last overdrive before auto-zero; minimum L, its injection decays through the loads
 xsep_p dp ph_en dn vdd sg13_lv_pmos w=2u l=0.13u     $ twice the NMOS
 
 * storage caps and latch-side reset
@@ -72,7 +72,7 @@ xsyn_n dn byp ln vss sg13_lv_nmos w=0.5u l=0.13u
 xsyn_p dn bypn ln vdd sg13_lv_pmos w=1u l=0.13u
 
 * StrongARM
-xlt  lt ph_l vss vss sg13_lv_nmos w=2u l=0.13u       $ strong tail: the decision takes under 1 ns
+xlt  lt ph_l vss vss sg13_lv_nmos w=2u l=0.13u       $ strong tail, so the decision is short against the 12.5 ns slot
 xli1 xa lp lt vss sg13_lv_nmos w=2u l=2u              $ 4 um2 pair, latch offset sigma under 5 mV; narrow for less kickback
 xli2 xb ln lt vss sg13_lv_nmos w=2u l=2u
 xln1 ra rb xa vss sg13_lv_nmos w=1u l=0.26u          $ cross-coupled pair, twice minimum L for matching
