@@ -1,11 +1,16 @@
-* Bisection of the seven thresholds at once: 8 conversions over 16 mV.
-* Wants the vectors ideal (V), tstop (s), temp_now (C, or -999 to keep the corner's)
-* and vdd_now (V, or 0 to keep the corner's).
-let lo = ideal - 8m
-let hi = ideal + 8m
+* Bisection of the seven thresholds at once, one conversion a step.
+* Wants the vectors centre (V, where each search starts), span (V, half the window),
+* steps, temp_now (C, or -999 to keep the corner's), vdd_now (V, or 0 to keep the
+* corner's) and edge (which conversion's phase edges to time, 0 for none), and the
+* sources vstop and vcap holding the end and step cap of the transient.
+let lo = centre - span
+let hi = centre + span
 let undecided = 0
+let oa_gap_ns = 0
+let ab_gap_ns = 0
+let slowest_edge_ns = 0
 let step = 0
-while step < 8
+while step < steps
   let mid = (lo + hi) / 2
   let m1 = mid[0]
   let m2 = mid[1]
@@ -28,10 +33,41 @@ while step < 8
   if temp_now > -300
     option temp = $&temp_now
   end
-  save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
-  tran 0.1n $&tstop
+  let tstop = @vstop[dc]
+  let tmax = @vcap[dc]
+  if edge > 0
+    save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) v(ph_o) v(ph_a) v(ph_b) v(ph_g) v(ph_l)
+  else
+    save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
+  end
+  tran 0.1n $&tstop 0 $&tmax
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
+
+  * gaps and edges at the end of auto-zero, from the first step
+  if step = 0
+    if edge > 0
+      let v10 = 0.2 * half
+      let v90 = 1.8 * half
+      meas tran oa_gap trig v(ph_o) val=$&half fall=$&edge targ v(ph_a) val=$&half fall=$&edge
+      meas tran ab_gap trig v(ph_a) val=$&half fall=$&edge targ v(ph_b) val=$&half rise=$&edge
+      meas tran g_edge trig v(ph_g) val=$&v90 fall=$&edge targ v(ph_g) val=$&v10 fall=$&edge
+      meas tran o_edge trig v(ph_o) val=$&v90 fall=$&edge targ v(ph_o) val=$&v10 fall=$&edge
+      meas tran a_edge trig v(ph_a) val=$&v90 fall=$&edge targ v(ph_a) val=$&v10 fall=$&edge
+      meas tran b_edge trig v(ph_b) val=$&v10 rise=$&edge targ v(ph_b) val=$&v90 rise=$&edge
+      meas tran l_edge trig v(ph_l) val=$&v10 rise=$&edge targ v(ph_l) val=$&v90 rise=$&edge
+      let oa_gap_ns = oa_gap * 1e9
+      let ab_gap_ns = ab_gap * 1e9
+      let edges = vector(5)
+      let edges[0] = g_edge
+      let edges[1] = o_edge
+      let edges[2] = a_edge
+      let edges[3] = b_edge
+      let edges[4] = l_edge
+      let slowest_edge_ns = vecmax(edges) * 1e9
+    end
+  end
+
   let q = vector(7)
   let q[0] = v(q1)[last]
   let q[1] = v(q2)[last]
@@ -48,3 +84,6 @@ while step < 8
   let step = step + 1
 end
 let found = (lo + hi) / 2
+if edge > 0
+  print oa_gap_ns ab_gap_ns slowest_edge_ns
+end

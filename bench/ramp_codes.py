@@ -173,6 +173,20 @@ def centre_errors(conversions, window, bits):
             if code is not None and conversion.code != code]
 
 
+def expected_code(value, window, bits):
+    # the ideal code, or None within a quarter LSB of a threshold
+    edges = thresholds(window, bits)
+    if np.min(np.abs(edges - value)) < step_size(window, bits) / 4:
+        return None
+    return int(np.sum(edges < value))
+
+
+def wrong_codes(conversions, window, bits):
+    expected = [expected_code(conversion.input, window, bits) for conversion in conversions]
+    return [index for index, (code, conversion) in enumerate(zip(expected, conversions))
+            if code is not None and conversion.code != code]
+
+
 def missing_codes(conversions, window, bits):
     produced = {conversion.code for conversion in conversions}
     wrong = set(centre_errors(conversions, window, bits))
@@ -199,9 +213,17 @@ def check_ramp(conversions, window, bits):
                          f"(highest {max(inputs):.4f} V): missing codes would be meaningless")
 
 
-def measure(path, vdd, lead, window, bits):
+def measure(path, vdd, lead, window, bits, held=False):
     names = ["vin"] + [f"code{bit}" for bit in reversed(range(bits))] + ["valid"]
     conversions = read_conversions(read_waves(path, names), vdd, lead, bits)
+    if held:
+        wrong = wrong_codes(conversions, window, bits)
+        return "\n".join([
+            "codes: " + " ".join(str(conversion.code) for conversion in conversions),
+            "wrong at conversions: " + (" ".join(str(index + 1) for index in wrong) or "none"),
+            f"wrong_codes = {len(wrong)}",
+            f"conversions = {len(conversions)}",
+        ])
     check_ramp(conversions, window, bits)
     missing = missing_codes(conversions, window, bits)
     lines = [
@@ -226,6 +248,8 @@ def main(argv=None):
     parser.add_argument("--window", type=float, nargs=2, default=(0.568, 0.632),
                         metavar=("BOTTOM", "TOP"), help="ladder ends, V")
     parser.add_argument("--bits", type=int, default=3)
+    parser.add_argument("--held", action="store_true",
+                        help="inputs held for each conversion, not a ramp: count wrong codes only")
     options = parser.parse_args(argv)
     if not options.vdd > 0:
         parser.error("--vdd must be positive")
@@ -238,7 +262,7 @@ def main(argv=None):
 
     try:
         report = measure(options.file, options.vdd, options.lead,
-                         tuple(options.window), options.bits)
+                         tuple(options.window), options.bits, options.held)
     except BenchError as error:
         print(f"ramp_codes: {error}", file=sys.stderr)
         return 1

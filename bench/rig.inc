@@ -1,5 +1,5 @@
-* Threshold rig: ladder, bias and seven slices, each slice with its own input
-.param vdd=1.2 tr=0.2n
+* Threshold rig: ladder, bias and seven slices, each slice with its own input, phases from the controller
+.param vdd=1.2 azen=1 rate=0 tcap=1n tstop=67.5n
 .param v1=0.576 v2=0.584 v3=0.592 v4=0.600 v5=0.608 v6=0.616 v7=0.624
 .param tjump=1 far1={v1} far2={v2} far3={v3} far4={v4} far5={v5} far6={v6} far7={v7}
 
@@ -46,10 +46,29 @@ xl5 ql5 q5 vdd 0 sg13g2_inv_1
 xl6 ql6 q6 vdd 0 sg13g2_inv_1
 xl7 ql7 q7 vdd 0 sg13g2_inv_1
 
-* phase lines to the seven slices
-cwb ph_b 0 20f
-cwl ph_l 0 20f
-cwe ph_e 0 20f
-cwg ph_g 0 20f
-cwo ph_o 0 20f
-cwa ph_a 0 20f
+* controller, released from reset before the first clock edge, a falling one
+* The reset state is slot 4 of auto-zero. A short slot 5 (3 to 5.5 ns) lets ph_g fall
+* at 5.5 ns, and from there the slots are 12.5 ns: slot 0 starts at 30.5 ns, the usual
+* 25 ns after ph_g falls, and the latch fires at 55.5 ns.
+vclk clk_s 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 5.5n 0 5.6n {vdd} 18n {vdd} 18.1n 0 30.5n 0 30.6n {vdd} r=5.6n)
+xck clk clk_s vdd 0 sg13g2_buf_4
+vrst rst_s 0 pwl(0 0 0.5n 0 0.7n {vdd})
+rrst rst_s rst_n 1k
+vaz az_s 0 {vdd * azen}
+raz az_s az_en 1k
+vrate rate_s 0 {vdd * rate}
+rrate rate_s rate 1k
+xctrl clk rst_n az_en rate q1 q2 q3 q4 q5 q6 q7 ph_b ph_l ph_e ph_g ph_o ph_a byp code0 code1 code2 valid vdd 0 azflash_ctrl
+
+* phase lines across the seven slices, as in the converter
+cwb ph_b 0 40f
+cwl ph_l 0 40f
+cwe ph_e 0 40f
+cwg ph_g 0 40f
+cwo ph_o 0 40f
+cwa ph_a 0 40f
+cwy byp 0 40f
+
+* end and step cap of the transients, read by the search
+vstop stop 0 {tstop}
+vcap cap 0 {tcap}

@@ -1,16 +1,14 @@
 * azflash thresholds after auto-zero, 10 MS/s
-.include ../spice/azflash_slice.spice
-.include ../spice/azflash_ladder.spice
-.include ../spice/azflash_bias.spice
 .include rig.inc
-.include phases_10ms.inc
-.param azen=1
 
 .control
 let ideal = 0.576 + 8m * vector(7)
-let tstop = 101.5n
+let centre = ideal
+let span = 6m
+let steps = 6
 let temp_now = -999
 let vdd_now = 0
+let edge = 1
 .include bisect.inc
 .include errors.inc
 .endc

@@ -1,7 +1,7 @@
 * azflash bias: tail reference and vcm replica
 .subckt azflash_bias ibias vbn vcm vdd vss
 * tail reference
-xmd  ibias ibias vss vss sg13_lv_nmos w=8u l=2u       $ 10 uA diode; slice tails are 16u/2u for 20 uA
+xmd  ibias ibias vss vss sg13_lv_nmos w=8u l=2u       $ 10 uA diode; the slice tails are twice it
 xmm  pd vbn vss vss sg13_lv_nmos w=8u l=2u            $ 10 uA into the PMOS mirror
 xrf  ibias vbn vss rppd w=0.5u l=38u                  $ 20 kOhm with the tail gates filters kickback off the reference
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u            $ PMOS diode, 1 um for mirror accuracy at 10 uA
@@ -9,7 +9,7 @@ xmpr vcm pd vdd vdd sg13_lv_pmos w=4u l=1u            $ 10 uA into the replica
 
 * replica of one preamp half
 xmr  vcm vcm vr vss sg13_lv_nmos w=10u l=0.5u        $ same W/L and current as one input device
-xrr  vr vss vss rppd w=0.5u l=39u                     $ 20 kOhm: 0.2 V for the tail on top of Vgs
+xrr  vr vss vss rppd w=0.5u l=68u                     $ 35 kOhm: vcm 0.7 V at typical, 0.35 V for the tail
 
 * vcm decoupling
 xcd1 vcm vss cap_cmim w=25u l=27u                     $ about 1 pF each

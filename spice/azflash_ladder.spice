@@ -10,9 +10,11 @@ xr6 t5 t6 vss rppd w=2u l=30.5u
 xr7 t6 t7 vss rppd w=2u l=30.5u
 xr8 t7 vrefp vss rppd w=2u l=30.5u
 
-* dummies, shorted
-xrdn vrefn vrefn vss rppd w=2u l=30.5u
-xrdp vrefp vrefp vss rppd w=2u l=30.5u
+* end dummies, on vss
+* Shorted onto vrefn and vrefp they hung two more r3_cmc devices on the reference nodes
+* for nothing; on vss they only keep the etch of the end segments equal.
+xrdn vss vss vss rppd w=2u l=30.5u
+xrdp vss vss vss rppd w=2u l=30.5u
 
 * estimated wire loads: tap lines run to the slices
 cw1 t1 vss 10f

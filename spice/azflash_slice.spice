@@ -41,9 +41,9 @@ xsgx_p gp ph_gn gn vdd sg13_lv_pmos w=2u l=0.5u
 * preamp
 xm1 dn gp src vss sg13_lv_nmos w=10u l=0.5u           $ gm/Id near 21 at 10 uA, Cgg 17 fF keeps alpha near 0.88
 xm2 dp gn src vss sg13_lv_nmos w=10u l=0.5u           $ matched to xm1
-xmt src vbn vss vss sg13_lv_nmos w=16u l=2u           $ 20 uA tail, twice the 8u/2u reference diode; wide for a low Vdsat
-xrlp vdd dn vss rppd w=0.5u l=78u                     $ 40 kOhm loads: A near 6 with the pair's ro, 0.4 V drop for headroom at 1.08 V
-xrln vdd dp vss rppd w=0.5u l=78u                     $ matched to xrlp
+xmt src vbn vss vss sg13_lv_nmos w=16u l=2u           $ 2x the 8u/2u diode; 26 uA, as DIBL in weak inversion adds 30 % at its higher Vds
+xrlp vdd dn vss rppd w=0.5u l=70u                     $ 36 kOhm: A near 6, pair 100 mV out of triode at ss_cold with vcm 0.7 V
+xrln vdd dp vss rppd w=0.5u l=70u                     $ matched to xrlp
 
 * output caps
 * Without them lp and ln see Cs in series with a few fF, so the StrongARM kickback
@@ -107,13 +107,4 @@ xoq_n  q qn vss vss sg13_lv_nmos w=1u l=0.13u
 xor_p  qd qq vdd vdd sg13_lv_pmos w=2u l=0.13u        $ equal load on qq
 xor_n  qd qq vss vss sg13_lv_nmos w=1u l=0.13u
 
-* estimated wire loads
-cwgp gp vss 2f
-cwgn gn vss 2f
-cwdp dp vss 3f
-cwdn dn vss 3f
-cwlp lp vss 2f
-cwln ln vss 2f
-cwpp plp vss 3f
-cwpn pln vss 3f
 .ends azflash_slice

@@ -9,7 +9,7 @@ import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 IDEAL = [0.576 + 0.008 * k for k in range(7)]
-RESOLUTION_MV = 16 / 2**9
+RESOLUTION_MV = 12 / 2**7
 
 
 def comparators(offsets_mv, slopes_mv_per_v=None, drifts_uv_per_k=None, stuck=()):
@@ -31,10 +31,12 @@ def deck(tmp_path, circuit, control):
 .param vdd=1.2 {' '.join(f'v{k + 1}={IDEAL[k]}' for k in range(7))}
 vdd vdd 0 {{vdd}}
 {sources}
+vstop stop 0 1n
+vcap cap 0 0.1n
 {circuit}
 .control
 let ideal = 0.576 + 8m * vector(7)
-let tstop = 1n
+let edge = 0
 {control}
 .endc
 .end
@@ -55,7 +57,8 @@ def run(path):
 
 
 def thresholds(tmp_path, circuit):
-    control = f"let temp_now = -999\nlet vdd_now = 0\n.include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc"
+    control = ("let centre = ideal\nlet span = 6m\nlet steps = 6\nlet temp_now = -999\nlet vdd_now = 0\n"
+               f".include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc")
     return run(deck(tmp_path, circuit, control))
 
 
@@ -79,17 +82,18 @@ def test_worst_error_is_largest_magnitude_in_either_order(tmp_path, offsets, wor
 
 def test_threshold_outside_window_reads_above_limit(tmp_path):
     figures, log = thresholds(tmp_path, comparators([9.0, 0, 0, 0, 0, 0, -12.0]))
-    assert figures["t1_mv"] > 7.9 and figures["t7_mv"] < -7.9, log
+    assert figures["t1_mv"] > 5.9 and figures["t7_mv"] < -5.9, log
     assert figures["error_mv"] > 4
 
 
 def test_undecided_output_is_counted(tmp_path):
     figures, log = thresholds(tmp_path, comparators([0] * 7, stuck=[3]))
-    assert figures["undecided"] == 8, log
+    assert figures["undecided"] == 6, log
 
 
 def test_missing_ideal_fails(tmp_path):
-    control = f"let temp_now = -999\nlet vdd_now = 0\n.include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc"
+    control = ("let centre = ideal\nlet span = 6m\nlet steps = 6\nlet temp_now = -999\nlet vdd_now = 0\n"
+               f".include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc")
     path = deck(tmp_path, comparators([0] * 7), control)
     path.write_text(path.read_text().replace("let ideal = 0.576 + 8m * vector(7)\n", ""))
     figures, log = run(path)
@@ -111,6 +115,14 @@ def test_supply_span_is_worst_slice(tmp_path, slopes, span):
     conditions = "compose vdds values 1.08 1.2 1.32\nlet temps = 0 * vdds - 999"
     figures, log = sweep(tmp_path, comparators([0.5] * 7, slopes_mv_per_v=slopes), conditions)
     assert figures["shift_mv"] == pytest.approx(span, abs=2 * RESOLUTION_MV), log
+
+
+def test_supply_span_beyond_later_window_reads_above_limit(tmp_path):
+    # 4.8 mV of shift runs out of the 3 mV window around the first thresholds
+    conditions = "compose vdds values 1.08 1.2 1.32\nlet temps = 0 * vdds - 999"
+    slopes = [0, 0, 20, 0, 0, 0, 0]
+    figures, log = sweep(tmp_path, comparators([0.5] * 7, slopes_mv_per_v=slopes), conditions)
+    assert 2.5 < figures["shift_mv"] < 3.5, log
 
 
 def test_temperature_span(tmp_path):

@@ -322,3 +322,75 @@ if __name__ == "__main__":
     # rewrite the literal cases
     for name, build in literal_cases().items():
         build(CASES / name)
+
+
+# Held inputs
+
+def held_case(path, inputs, codes):
+    # vin settles 30 ns before each decision and holds through it
+    decisions = [(k + 1) * PERIOD for k in range(len(inputs))]
+    vin = [(0.0, inputs[0])]
+    for decision, value in zip(decisions, inputs):
+        vin += [(decision - 31e-9, vin[-1][1]), (decision - 30e-9, value)]
+    return write_case(path, vin, decisions, codes)
+
+
+def held(path):
+    result = run(path, LEAD, "--held")
+    assert result.returncode == 0, result.stderr
+    values = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    wrong = re.search(r"^wrong at conversions: (.*)$", result.stdout, re.MULTILINE).group(1)
+    return values, wrong
+
+
+HELD_INPUTS = [0.0, 1.2, 0.596, 1.2, 0.604, 0.0, 0.596, 0.0, 0.604]
+HELD_CODES = [0, 7, 3, 7, 4, 0, 3, 0, 4]
+
+
+def test_held_extremes_and_centres_right(tmp_path):
+    values, wrong = held(held_case(tmp_path / "held.dat", HELD_INPUTS, HELD_CODES))
+    assert values == {"wrong_codes": 0, "conversions": 9}
+    assert wrong == "none"
+
+
+@pytest.mark.parametrize("conversion, code", [(2, 4), (4, 3), (1, 6), (5, 1)])
+def test_held_wrong_code_counted_where_it_is(tmp_path, conversion, code):
+    codes = list(HELD_CODES)
+    codes[conversion] = code
+    values, wrong = held(held_case(tmp_path / "held.dat", HELD_INPUTS, codes))
+    assert values["wrong_codes"] == 1
+    assert wrong == str(conversion + 1)
+
+
+def test_held_two_wrong_codes_in_either_order(tmp_path):
+    for first, second in ((2, 6), (6, 2)):
+        codes = list(HELD_CODES)
+        codes[first], codes[second] = 4, 2
+        values, wrong = held(held_case(tmp_path / f"held{first}.dat", HELD_INPUTS, codes))
+        assert values["wrong_codes"] == 2
+        assert wrong == f"{min(first, second) + 1} {max(first, second) + 1}"
+
+
+def test_held_input_near_threshold_not_judged(tmp_path):
+    # 0.601 V lies 1 mV from the threshold at 0.600 V, under a quarter LSB
+    inputs = [0.0, 0.601, 0.6025]
+    values, wrong = held(held_case(tmp_path / "near.dat", inputs, [0, 3, 3]))
+    assert values["wrong_codes"] == 1
+    assert wrong == "3"
+
+
+def test_held_ideal_ramp_needs_no_ramp_check(tmp_path):
+    # a falling sequence is refused as a ramp and accepted as held inputs
+    inputs = [0.628, 0.612, 0.596, 0.580]
+    path = held_case(tmp_path / "falling.dat", inputs, [7, 5, 3, 1])
+    assert run(path).returncode == 1
+    values, _ = held(path)
+    assert values["wrong_codes"] == 0
+
+
+def test_held_garbled_file_fails(tmp_path):
+    path = held_case(tmp_path / "held.dat", HELD_INPUTS, HELD_CODES)
+    edit_rows(path, lambda rows: rows[:5] + [rows[5][:-1]] + rows[6:])
+    result = run(path, LEAD, "--held")
+    assert result.returncode == 1
+    assert "values" in result.stderr

@@ -1,0 +1,23 @@
+# azflash_slice layout: Magic in batch, then the markers Magic leaves out
+# included by the main Makefile; paths are relative to the repository root
+
+LAYOUT_SAVED_GOAL := $(.DEFAULT_GOAL)
+
+LAYOUT_BUILD  ?= build/layout
+LAYOUT_PYTHON ?= python3
+MAGIC_RC      ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+$(LAYOUT_BUILD)/azflash_slice.gds: layout/azflash_slice.tcl tools/gds_fix.py
+	@mkdir -p $(LAYOUT_BUILD)
+	SLICE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/azflash_slice.tcl \
+		</dev/null >$(LAYOUT_BUILD)/azflash_slice.log 2>&1
+	@grep "^azflash_slice:" $(LAYOUT_BUILD)/azflash_slice.log
+	$(LAYOUT_PYTHON) tools/gds_fix.py $@
+
+.PHONY: slice-layout slice-png
+slice-layout: $(LAYOUT_BUILD)/azflash_slice.gds
+
+slice-png: $(LAYOUT_BUILD)/azflash_slice.gds tools/layout_png.py
+	$(LAYOUT_PYTHON) tools/layout_png.py $< doc/slice_layout.png
+
+.DEFAULT_GOAL := $(LAYOUT_SAVED_GOAL)

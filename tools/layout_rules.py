@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Latch-up tie distance (LU.b) and wide-line spacing of an SG13G2 GDS."""
+
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# GDS layer and datatype
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+IND = (27, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+METALS = {
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+
+TIE_REACH = 20.0
+CIRCLE_POINTS = 256
+LIST_LIMIT = 20
+
+# rule, layer, line width above, parallel run above, min space (um)
+WIDE_RULES = [
+    ("M1.e", "Metal1", 0.30, 1.0, 0.22),
+    ("M1.f", "Metal1", 10.0, 10.0, 0.60),
+    *[(f"M{n}.e", f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)],
+    *[(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.60) for n in range(2, 6)],
+    ("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
+]
+
+
+class LayoutError(Exception):
+    pass
+
+
+def load(path, top_name):
+    if not os.path.isfile(path):
+        raise LayoutError(f"no GDS file at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read {path}: {error}") from None
+
+    if top_name is not None:
+        top = layout.cell(top_name)
+        if top is None:
+            raise LayoutError(f"{path} has no cell {top_name}")
+    else:
+        tops = layout.top_cells()
+        if not tops:
+            raise LayoutError(f"{path} has no top cell")
+        if len(tops) > 1:
+            names = ", ".join(sorted(cell.name for cell in tops))
+            raise LayoutError(f"{path} has {len(tops)} top cells ({names}), pick one with --top")
+        top = tops[0]
+    return layout, top
+
+
+def region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def disc(radius):
+    # Vertices on the circle, so the reach falls short of the radius by 1.5 nm at most between them.
+    points = []
+    for step in range(CIRCLE_POINTS):
+        angle = 2 * math.pi * step / CIRCLE_POINTS
+        points.append(db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def latchup(layout, top):
+    um = 1 / layout.dbu
+    activ = region(layout, top, ACTIV)
+    psd = region(layout, top, PSD)
+
+    # N+ and P+ in the substrate
+    # Derived as the kit's deck does: the substrate is wherever neither NWell nor PWell:block
+    # is, so drawn PWell adds nothing, and Activ under pSD is P+ even beneath nSD.
+    well = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
+    nplus = (activ - psd - region(layout, top, NSD_BLOCK) - well).merged()
+    pplus = (activ & psd) - well
+
+    # contacted ties and their reach
+    ties = pplus.merged().overlapping(region(layout, top, CONT))
+    reach = ties.minkowski_sum(disc(TIE_REACH * um)).merged()
+
+    return list(nplus.overlapping(nplus - reach).each())
+
+
+def wide_spacing(layout, top):
+    um = 1 / layout.dbu
+    violations = []
+    ind = region(layout, top, IND)
+    for name, layer in METALS.items():
+        metal = region(layout, top, layer).merged()
+        if metal.is_empty():
+            continue
+        markers = db.Region()
+        rules = []
+        for rule, rule_layer, width, run, space in WIDE_RULES:
+            if rule_layer != name:
+                continue
+
+            # TopMetal2 in IND is cut away before the width is judged, as the kit does
+            half = round(width * um / 2)
+            base = metal - ind if name == "TopMetal2" else metal
+            wide = base.sized(-half).sized(half)
+            narrow = metal - wide
+            limit = round(space * um)
+            longer = round(run * um) + 1
+
+            # Narrow lines and wide lines are checked apart. A two-layer check of the whole
+            # metal against its wide part misses a gap between two wide lines, because the
+            # coincident metal edge shields it.
+            pairs = narrow.separation_check(wide, limit, metrics=db.Metrics.Projection,
+                                            min_projection=longer,
+                                            zero_distance_mode=db.ZeroDistanceMode.NeverIncludeZeroDistance)
+            pairs += wide.space_check(limit, metrics=db.Metrics.Projection, min_projection=longer)
+            for pair in pairs.each():
+                markers.insert(pair.polygon(0))
+                rules.append((rule, pair))
+
+        for marker in markers.merged().each():
+            found = [(rule, pair) for rule, pair in rules if marker.touches(pair.polygon(0))]
+            names = sorted({rule for rule, pair in found})
+            closest = min(pair.distance() for rule, pair in found) * layout.dbu
+            violations.append((name, names, closest, marker.bbox()))
+    return violations
+
+
+def where(box, dbu):
+    return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to "
+            f"({box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
+
+
+def report(lines, limit):
+    for line in lines[:limit]:
+        print(line)
+    if len(lines) > limit:
+        print(f"  and {len(lines) - limit} more")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("--top", help="top cell, needed when the GDS has more than one")
+    args = parser.parse_args()
+
+    try:
+        layout, top = load(args.gds, args.top)
+    except LayoutError as error:
+        print(f"layout_rules: {error}", file=sys.stderr)
+        return 2
+    lub = latchup(layout, top)
+    wide = wide_spacing(layout, top)
+    dbu = layout.dbu
+
+    # counts, then where
+    print(f"lub_violations = {len(lub)}")
+    print(f"wide_spacing_violations = {len(wide)}")
+    print(f"# cell {top.name}")
+    report([f"LU.b N+ Activ partly beyond {TIE_REACH:g} um of any tie, {where(area.bbox(), dbu)}"
+            for area in lub], LIST_LIMIT)
+    report([f"{'/'.join(names)} {name} space {closest:.3f} um at {where(box, dbu)}"
+            for name, names, closest, box in wide], LIST_LIMIT)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
