@@ -5,9 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all test signoff clean
 
-all: build/ctrl/azflash_ctrl.spice
+all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds
 
 include flow/ctrl.mk
+include layout/layout.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
