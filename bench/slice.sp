@@ -1,0 +1,76 @@
+* azflash slice threshold after auto-zero, one slice at the middle tap, phases from the controller
+.include ../spice/azflash_ladder.spice
+.include ../spice/azflash_bias.spice
+.include ../build/ctrl/azflash_ctrl.spice
+.param vdd=1.2 vtest=0.600
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrp vrefp_s 0 0.632
+rrp vrefp_s vrefp 100
+vrn vrefn_s 0 0.568
+rrn vrefn_s vrefn 100
+ib vdd ibias 10u
+
+xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 azflash_ladder
+xbias ibias vbn vcm vdd 0 azflash_bias
+
+* input through 1 kOhm
+vi vs 0 {vtest}
+ri vs vin 1k
+
+xslice vin t4 vcm vbn ph_b ph_l ph_e ph_g ph_o ph_a byp q vdd 0 azflash_slice
+xload qload q vdd 0 sg13g2_inv_1
+
+* controller, clocked and released as in the threshold rig
+* Its other thermometer inputs sit at the levels of an input at the middle tap.
+vclk clk_s 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 5.5n 0 5.6n {vdd} 18n {vdd} 18.1n 0 30.5n 0 30.6n {vdd} r=5.6n)
+xck clk clk_s vdd 0 sg13g2_buf_4
+vrst rst_s 0 pwl(0 0 0.5n 0 0.7n {vdd})
+rrst rst_s rst_n 1k
+vaz az_en 0 {vdd}
+vrate rate 0 0
+vhigh high 0 {vdd}
+xctrl clk rst_n az_en rate high high high q 0 0 0 ph_b ph_l ph_e ph_g ph_o ph_a byp code0 code1 code2 valid vdd 0 azflash_ctrl
+
+* phase lines: wire to the slice
+cwb ph_b 0 40f
+cwl ph_l 0 40f
+cwe ph_e 0 40f
+cwg ph_g 0 40f
+cwo ph_o 0 40f
+cwa ph_a 0 40f
+cwy byp 0 40f
+
+.control
+* Bisection over 12 mV around the tap, one conversion a step, 0.19 mV at the end
+let ideal = 0.600
+let lo = ideal - 6m
+let hi = ideal + 6m
+let undecided = 0
+let step = 0
+while step < 6
+  let mid = (lo + hi) / 2
+  alterparam vtest = $&mid
+  reset
+  save v(q) v(vdd)
+  tran 0.1n 67.5n 0 1n
+  let last = length(time) - 1
+  let half = v(vdd)[last] / 2
+  let level = v(q)[last]
+  if abs(level - half) lt (0.6 * half)
+    let undecided = undecided + 1
+  end
+  if level gt half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy $curplot
+  let step = step + 1
+end
+let threshold_mv = ((lo + hi) / 2 - ideal) * 1000
+let error_mv = abs(threshold_mv)
+print threshold_mv error_mv undecided
+.endc
+.end
