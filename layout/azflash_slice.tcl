@@ -236,25 +236,32 @@ set nswitch_row {
     {xiy_n nmos 0.5 0.13 bypn byp vss}
 }
 
-# Latch pair ABBA in 1 um fingers between dummies
+# The latch is mirrored about the centre, the A side (xa, ra, sa, qq) to
+# the left and the B side to the right, with drain and source swapped on the
+# right so that each device is the mirror image of its partner. The StrongARM
+# integrates a few mV on xa and xb against about 12 fF: a fF of difference
+# between the two sides gave tens of mV of latch offset. The input pair is
+# interleaved ABAB between dummies, which the mirror maps onto itself, and
+# the tail is split into one finger at each end of it.
 set latch_row {
-    {xlt nmos 2 0.13 lt ph_l vss}
+    {xor_n nmos 1 0.13 qd qq vss}
+    {xsr2n nmos 0.5 0.13 qq qn vss}
+    {xsr1n nmos 0.5 0.13 qq sb vss}
+    {xsa_n nmos 0.5 0.13 sa ra vss}
+    {xln1 nmos 1 0.26 ra rb xa}
+    {xlta nmos 1 0.13 vss ph_l lt}
     {xld1 nmos 1 2 vss vss vss}
     {xli1a nmos 1 2 xa lp lt}
     {xli2a nmos 1 2 xb ln lt}
-    {xli2b nmos 1 2 xb ln lt}
-    {xli1b nmos 1 2 xa lp lt}
+    {xli1b nmos 1 2 lt lp xa}
+    {xli2b nmos 1 2 lt ln xb}
     {xld2 nmos 1 2 vss vss vss}
-    {xln1 nmos 1 0.26 ra rb xa}
-    {xln2 nmos 1 0.26 rb ra xb}
-    {xsa_n nmos 0.5 0.13 sa ra vss}
-    {xsb_n nmos 0.5 0.13 sb rb vss}
-    {xsr1n nmos 0.5 0.13 qq sb vss}
-    {xsr2n nmos 0.5 0.13 qq qn vss}
-    {xsr3n nmos 0.5 0.13 qn sa vss}
-    {xsr4n nmos 0.5 0.13 qn qq vss}
-    {xoq_n nmos 1 0.13 q qn vss}
-    {xor_n nmos 1 0.13 qd qq vss}
+    {xltb nmos 1 0.13 lt ph_l vss}
+    {xln2 nmos 1 0.26 xb ra rb}
+    {xsb_n nmos 0.5 0.13 vss rb sb}
+    {xsr3n nmos 0.5 0.13 vss sa qn}
+    {xsr4n nmos 0.5 0.13 vss qq qn}
+    {xoq_n nmos 1 0.13 vss qn q}
 }
 
 set pswitch_row {
@@ -280,20 +287,20 @@ set pswitch_row {
 }
 
 set platch_row {
-    {xlp1 pmos 1 0.26 ra rb vdd}
-    {xlp2 pmos 1 0.26 rb ra vdd}
-    {xlr1 pmos 0.5 0.13 ra ph_l vdd}
-    {xlr2 pmos 0.5 0.13 rb ph_l vdd}
-    {xlr3 pmos 0.5 0.13 xa ph_l vdd}
-    {xlr4 pmos 0.5 0.13 xb ph_l vdd}
-    {xsa_p pmos 1 0.13 sa ra vdd}
-    {xsb_p pmos 1 0.13 sb rb vdd}
-    {xsr1p pmos 1 0.13 sr1 sb vdd}
-    {xsr2p pmos 1 0.13 qq qn sr1}
-    {xsr3p pmos 1 0.13 sr2 sa vdd}
-    {xsr4p pmos 1 0.13 qn qq sr2}
-    {xoq_p pmos 2 0.13 q qn vdd}
     {xor_p pmos 2 0.13 qd qq vdd}
+    {xsr2p pmos 1 0.13 qq qn sr1}
+    {xsr1p pmos 1 0.13 sr1 sb vdd}
+    {xsa_p pmos 1 0.13 sa ra vdd}
+    {xlr3 pmos 0.5 0.13 xa ph_l vdd}
+    {xlr1 pmos 0.5 0.13 ra ph_l vdd}
+    {xlp1 pmos 1 0.26 ra rb vdd}
+    {xlp2 pmos 1 0.26 vdd ra rb}
+    {xlr2 pmos 0.5 0.13 vdd ph_l rb}
+    {xlr4 pmos 0.5 0.13 vdd ph_l xb}
+    {xsb_p pmos 1 0.13 vdd rb sb}
+    {xsr3p pmos 1 0.13 vdd sa sr2}
+    {xsr4p pmos 1 0.13 sr2 qq qn}
+    {xoq_p pmos 2 0.13 vdd qn q}
 }
 
 # Tracks of each channel, nearest the row first; vss tracks between the
@@ -304,12 +311,12 @@ set pair_down {{dn} {src} {dp} {vss}}
 set pair_up {{gp} {gn} {vss} {vbn}}
 set nswitch_down {{ph_bn ph_an ph_gn ph_on ph_en bypn} {gp gn} {plp pln} {dp dn} {lp ln} {vss} {tap} {vin} {vcm}}
 set nswitch_up {{ph_a} {ph_b} {ph_g} {ph_e} {byp} {ph_o}}
-set latch_down {{lt qd} {xa q} {ra} {sa} {qq} {rb} {sb} {qn} {xb} {vss}}
-set latch_up {{ph_l sa} {vss} {lp} {vss} {ln} {vss} {rb} {ra} {sb} {qq} {qn}}
+set latch_down {{vss} {xa} {qd qq sa ra lt rb sb qn q} {xb} {vss}}
+set latch_up {{ph_l} {vss} {lp} {vss} {ln} {vss} {ra} {rb} {vss} {sa} {sb} {qq} {qn}}
 set pswitch_down {{ph_bn ph_an ph_gn ph_on ph_en bypn} {gp gn} {plp pln} {dp dn} {lp ln} {vdd} {tap} {vin} {vcm}}
 set pswitch_up {{ph_b ph_a ph_g ph_o ph_e byp} {ph_an} {ph_bn} {ph_gn} {ph_on} {ph_en} {bypn}}
-set platch_down {{vdd} {ra sa sb qq qn q qd} {rb xb} {xa sr1 sr2}}
-set platch_up {{ph_l sb qn} {ra qq} {rb} {sa}}
+set platch_down {{qd sr1 xa xb sr2 q} {qq sa ra rb sb qn} {vdd}}
+set platch_up {{ph_l} {ra} {rb} {ph_l} {qq} {qn} {sa} {sb}}
 
 # Stack the rows: loads, pair and NMOS switches in one p+ ring, the PMOS in
 # the well above, and the StrongARM's NMOS in a second p+ ring on top, so
@@ -436,18 +443,35 @@ column pln 14.0 $switches [list $cc_y]
 column dp -14.6 [concat res_up pair_down $switches] [list $co_y $cs_y]
 column dn 14.6 [concat res_up pair_down $switches] [list $co_y $cs_y]
 
-# StrongARM and SR latch
-column xa -3.9 {latch_down platch_down}
-column ra -3.1 $latch_channels
-column rb -2.4 $latch_channels
-column sa -0.2 $latch_channels
-column sb 2.1 $latch_channels
-column qq 2.8 $latch_channels
-column qn 4.3 $latch_channels
-column xb 6.2 {latch_down platch_down}
-column q 5.6 {latch_down platch_down}
-column qd 15.8 {latch_down platch_down}
-column ph_l -15.8 {latch_up platch_up}
+# StrongARM and SR latch, mirrored. A net that shares a track with its
+# neighbours in two channels gets one column in each and meets itself on a
+# gate track.
+foreach {net x channels} {
+    qd -15.77 {platch_down latch_down}
+    qq -14.0 {latch_down latch_up platch_up}
+    qq -6.2 {platch_down platch_up}
+    sa -12.3 {latch_down latch_up platch_up}
+    sa -4.41 {platch_down platch_up}
+    ra -11.17 {latch_down latch_up platch_up}
+    ra -1.5 {platch_down platch_up}
+    xa -3.26 {platch_down latch_down}
+    ph_l -16.4 {latch_up platch_up}
+} {
+    column $net $x $channels
+}
+foreach {net x channels} {
+    q 15.77 {platch_down latch_down}
+    qn 14.0 {latch_down latch_up platch_up}
+    qn 6.2 {platch_down platch_up}
+    sb 12.3 {latch_down latch_up platch_up}
+    sb 4.41 {platch_down platch_up}
+    rb 11.17 {latch_down latch_up platch_up}
+    rb 1.5 {platch_down platch_up}
+    xb 3.26 {platch_down latch_down}
+    ph_l 16.4 {latch_up platch_up}
+} {
+    column $net $x $channels
+}
 
 # Supplies; the left vss column also drops onto the substrate ring. Four
 # more vss columns screen the plate, output and latch-input columns from
@@ -470,6 +494,8 @@ column vdd 15.2 {res_up pswitch_down platch_down}
 # every column that crosses one crosses the other too
 match_tracks gp gn {pair_up}
 match_tracks lp ln {latch_up}
+match_tracks xa xb {latch_down}
+foreach {a b} {ra rb sa sb qq qn} {match_tracks $a $b {latch_up platch_up}}
 draw_all_tracks
 
 
