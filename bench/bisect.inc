@@ -2,7 +2,7 @@
 * Wants the vectors centre (V, where each search starts), span (V, half the window),
 * steps, temp_now (C, or -999 to keep the corner's), vdd_now (V, or 0 to keep the
 * corner's) and edge (which conversion's phase edges to time, 0 for none), and the
-* sources vstop and vcap holding the end and step cap of the transient.
+* sources vstop, vcap and vtol holding the end, step cap and reltol of the transient.
 let lo = centre - span
 let hi = centre + span
 let undecided = 0
@@ -35,6 +35,8 @@ while step < steps
   end
   let tstop = @vstop[dc]
   let tmax = @vcap[dc]
+  let tolerance = @vtol[dc]
+  option reltol = $&tolerance
   if edge > 0
     save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) v(ph_o) v(ph_a) v(ph_b) v(ph_g) v(ph_l)
   else

@@ -1,5 +1,5 @@
 * Threshold rig: ladder, bias and seven slices, each slice with its own input, phases from the controller
-.param vdd=1.2 azen=1 rate=0 tcap=1n tstop=67.5n
+.param vdd=1.2 azen=1 rate=0 tcap=1n tstop=67.5n tolerance=1e-3
 .param v1=0.576 v2=0.584 v3=0.592 v4=0.600 v5=0.608 v6=0.616 v7=0.624
 .param tjump=1 far1={v1} far2={v2} far3={v3} far4={v4} far5={v5} far6={v6} far7={v7}
 
@@ -69,6 +69,7 @@ cwo ph_o 0 40f
 cwa ph_a 0 40f
 cwy byp 0 40f
 
-* end and step cap of the transients, read by the search
+* end, step cap and reltol of the transients, read by the search
 vstop stop 0 {tstop}
 vcap cap 0 {tcap}
+vtol tol 0 {tolerance}

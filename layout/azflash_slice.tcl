@@ -445,7 +445,9 @@ column dn 14.6 [concat res_up pair_down $switches] [list $co_y $cs_y]
 
 # StrongARM and SR latch, mirrored. A net that shares a track with its
 # neighbours in two channels gets one column in each and meets itself on a
-# gate track.
+# gate track. ph_l drops in the centre, which keeps its tracks short: seven
+# slices of full-width ph_l tracks slowed its edge from 1.5 to 4.4 ns.
+column ph_l 0.0 {latch_up platch_up}
 foreach {net x channels} {
     qd -15.77 {platch_down latch_down}
     qq -14.0 {latch_down latch_up platch_up}
@@ -455,7 +457,6 @@ foreach {net x channels} {
     ra -11.17 {latch_down latch_up platch_up}
     ra -1.5 {platch_down platch_up}
     xa -3.26 {platch_down latch_down}
-    ph_l -16.4 {latch_up platch_up}
 } {
     column $net $x $channels
 }
@@ -468,7 +469,6 @@ foreach {net x channels} {
     rb 11.17 {latch_down latch_up platch_up}
     rb 1.5 {platch_down platch_up}
     xb 3.26 {platch_down latch_down}
-    ph_l 16.4 {latch_up platch_up}
 } {
     column $net $x $channels
 }
