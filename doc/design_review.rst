@@ -114,3 +114,86 @@ Second review
        ph_o, ph_a and ph_b.
      - The RTL testbench checks the 20 MS/s slot table; thresholds_fast follows
        it. No transistor run uses the controller with rate high yet.
+
+Review of the first converter
+-----------------------------
+
+The first converter was reviewed once it converted at every corner on
+schematics. Figures below are on the extracted slice unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The threshold benches drove the seven phase lines from ideal sources
+       with 0.2 ns edges and the typical corner's gaps at every corner.
+     - serious
+     - Every threshold bench (thresholds, thresholds_fast, drift, supply and
+       the slice bench) now runs the controller's kit-cell netlist, released
+       from reset, and prints the ph_o to ph_a and ph_a to ph_b gaps and the
+       slowest phase edge at a slice. thresholds_fast runs the controller
+       with rate high, so S3 is closed. The step cap of 1 ns gave the same
+       seven thresholds as 0.1 ns. See the note on reltol below.
+     - Threshold, drift, supply and threshold_20ms rows, and the slice row,
+       all on the controller's phases. @D1_FIGURES@
+   * - D2
+     - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
+       (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
+     - serious
+     - vcm is 0.703 V at tt and tracks Vth at the other corners (0.772 V at
+       ss_cold, 0.597 V at ff_hot).
+     - The headroom bench prints the tail's and the pair's Vds minus Vdsat:
+       215, 220 and 183 mV for the tail and 237, 109 and 356 mV for the pair at
+       tt, ss_cold and ff_hot (``signoff sim signoff/azflash.toml headroom
+       --corner tt,ss_cold,ff_hot``). The crossings are in the corners
+       document.
+   * - D3
+     - With az_en low the converter showed a gate step of -4.3 to -4.8 mV
+       when ph_g opened that the threshold rig did not.
+     - moderate
+     - The step came from the bench, not the circuit. The centres bench
+       stepped vin exactly as ph_g fell, and with the bypass on the slice
+       decides on the mean of vin at ph_g falling and at the latch, so half of
+       the input step showed up as an offset on the gates. Nothing in the
+       circuit was changed.
+     - The raw error with auto-zero off comes from the thresholds bench with
+       ``--at azen=0`` at the threshold row's seeds, on the controller's
+       phases. @D3_FIGURES@
+   * - D4
+     - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
+       tt and ff_hot. The input plate still follows vin until ph_o falls, so a
+       step larger than the preamp's linear range saturates it while Cs is
+       charged.
+     - moderate
+     - The limit is written into the README as the input slew condition.
+       @D4_FIGURES@
+     - Row ``settled_input`` (step bench): conversions at 0 V and at vdd, then
+       at the centres of codes 3 and 4 with a settled input, give no wrong
+       code.
+   * - D5
+     - ``.ci/run`` only checked for its tools.
+     - minor
+     - It installs what is missing from Debian and PyPI, fails with a message
+       naming what no registry serves (signoff and the kit), and prints the
+       sign-off's CPU time.
+     - Every CI run, with an empty HOME.
+   * - D6
+     - A staircase of 78 conversions at ff_hot stopped at 4.1 us with
+       'Timestep too small' on vrefp.
+     - moderate
+     - The ladder's end dummies were shorted onto vrefp and vrefn, which hung
+       two more r3_cmc devices on the reference nodes. They are tied to vss
+       now.
+     - @D6_FIGURES@
+   * - R2
+     - (First review) the gain in front of the latch per corner.
+     - 
+     - 
+     - @R2_FIGURES@

@@ -275,3 +275,32 @@ def test_two_top_cells_need_a_choice(tmp_path):
     done = run(path, "--top", "B")
     assert done.returncode == 0, done.stderr
     assert "lub_violations = 1" in done.stdout
+
+
+def test_netlist_names_the_cell(tmp_path):
+    layout = db.Layout()
+    for name in ("A", "B"):
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(0, 0, 1, 1))
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    netlist = tmp_path / "b.spice"
+    netlist.write_text("* extracted\n.subckt B x y\nr1 x y 1k\n.ends B\n")
+    done = run(path, "--netlist", netlist)
+    assert done.returncode == 0, done.stderr
+    assert "# cell B" in done.stdout
+
+
+def test_netlist_of_another_cell(tmp_path):
+    path = write_gds(tmp_path, tie())
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt nokit_cell a\n.ends\n")
+    assert_fails(run(path, "--netlist", netlist))
+
+
+def test_netlist_missing_or_without_subcircuit(tmp_path):
+    path = write_gds(tmp_path, tie())
+    assert_fails(run(path, "--netlist", tmp_path / "absent.spice"))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("r1 a b 1k\n")
+    assert_fails(run(path, "--netlist", garbled))

@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -65,6 +66,18 @@ def load(path, top_name):
             raise LayoutError(f"{path} has {len(tops)} top cells ({names}), pick one with --top")
         top = tops[0]
     return layout, top
+
+
+def subcircuit_name(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise LayoutError(f"cannot read netlist {path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            return words[1]
+    raise LayoutError(f"netlist {path} has no .subckt")
 
 
 def region(layout, top, layer):
@@ -158,11 +171,14 @@ def report(lines, limit):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell, needed when the GDS has more than one")
+    cell = parser.add_mutually_exclusive_group()
+    cell.add_argument("--top", help="top cell, needed when the GDS has more than one")
+    cell.add_argument("--netlist", help="SPICE netlist whose first subcircuit names the cell")
     args = parser.parse_args()
 
     try:
-        layout, top = load(args.gds, args.top)
+        top_name = subcircuit_name(args.netlist) if args.netlist else args.top
+        layout, top = load(args.gds, top_name)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
