@@ -72,7 +72,9 @@ cwy byp 0 40f
 * end, step cap and reltol of the transients, read by the search
 * The searches run at reltol 1e-3, 1.8 times faster than the 1e-4 of the converter runs.
 * The latch input at the decision moved by 3 uV input-referred between the two, and a
-* nine-step search moved a threshold by at most 0.16 mV (tt, seed 2).
+* nine-step search moved a threshold by at most 0.16 mV (tt, seed 2). At 1e-3 with the
+* default abstol and vntol, 3 of 24 searches stopped with 'Timestep too small' on vrefp or
+* ibias, so the searches take abstol 100 pA and vntol 10 uV, far below their signals.
 vstop stop 0 {tstop}
 vcap cap 0 {tcap}
 vtol tol 0 {tolerance}

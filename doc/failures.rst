@@ -52,3 +52,27 @@ Comparisons in the ngspice control language
   The first bisection moved every threshold by the same wrong amount. In a
   .control block, "a > b" redirects output to a file named b, so the comparison
   never ran. The benches use the operators gt and lt.
+
+Latch offset from the first slice layout
+  The first drawn slice passed DRC and LVS, yet every threshold of the
+  extracted rig sat more than 6 mV low, at the end of the search window. The
+  StrongARM's routing was not symmetric. xb carried 13.7 fF against 10.4 fF on
+  xa, and ra coupled 3.4 fF into xa where rb coupled 0.8 fF into xb. Adding the
+  missing capacitance by hand to the extracted netlist brought the thresholds
+  back to within 0.9 mV, which located the fault. The latch and its PMOS row
+  are now drawn as mirror images about the centre, with the input pair
+  interleaved ABAB, so that xa and xb differ by 0.4 fF and ra and rb by 0.8 fF.
+  The systematic threshold error at typical is now -0.1 to -0.5 mV in the
+  seven-slice rig.
+
+Slow ph_l edge after the mirrored latch
+  The mirrored latch first ran ph_l on full-width tracks to columns at both
+  ends of the slice, 33 fF a slice, and the controller's edge at the slices
+  slowed from 1.5 to 4.4 ns. ph_l now drops on one column in the centre, and
+  carries 13 fF a slice.
+
+Long run stopped at a looser tolerance
+  With reltol 1e-3 for every run, the staircase of the whole converter at
+  ss_cold stopped at 1.19 us with 'Timestep too small' in the clock buffer.
+  The converter runs are back at reltol 1e-4, and only the threshold searches,
+  which are short, run at 1e-3.

@@ -105,7 +105,7 @@ list.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, one domain for analog and logic |
-| vin | in | divided buck output, window 0.568 to 0.632 V, tolerates 0 V to vdd; source at most 1 kOhm |
+| vin | in | divided buck output, window 0.568 to 0.632 V, tolerates 0 V to vdd; source at most 1 kOhm; see the input slew condition below |
 | vrefp, vrefn | in | ladder ends, 0.632 and 0.568 V, from a source of at most 100 Ohm |
 | ibias | in | 10 uA reference current into the pin |
 | clk | in | 40 MHz, 50 % duty |
@@ -139,6 +139,27 @@ ends auto-zero, since the two rates' auto-zero phases end on edges of different
 parity, so a new rate takes effect from the compare phase that follows a whole
 auto-zero. Neither mode can change a decision in progress.
 
+### Input slew condition
+
+Each conversion uses vin twice. The slice's input plate follows vin until ph_o
+falls, at the end of auto-zero, and the latch decides on the change of vin after
+that. A large change of vin between ph_g falling and ph_o falling (the last 25 ns
+of auto-zero at 10 MS/s) drives the preamp out of its linear range while the
+storage capacitors are charged, and that conversion's code is lost. The code is
+kept right when vin changes by at most 40 mV (5 LSB) in that interval. The next
+conversion whose auto-zero sees a settled input is right again, which the
+`settled_input` row checks. 40 mV in 25 ns is a slew of 1.6 V/us at the input.
+
+| Corner | Largest rise kept | Largest fall kept |
+|---|---|---|
+| tt | 120 mV | 40 mV |
+| ss_cold | 80 mV | 40 mV |
+| ff_hot | 160 mV | 80 mV |
+
+The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
+falls, landing half an LSB above or below each tap, on the extracted slices
+(`signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot`).
+
 ## Files
 
 | Folder | Contents |
@@ -146,8 +167,10 @@ auto-zero. Neither mode can change a decision in progress.
 | spice/ | the blocks as SPICE subcircuits: slice, ladder, bias and the top level |
 | rtl/ | the controller and its testbench |
 | flow/ | synthesis onto sg13g2_stdcell |
-| tools/ | the script that writes the synthesised controller as SPICE of kit cells |
+| tools/ | the SPICE writer of the synthesised controller, the GDS fix-up, the layout rules and the layout plot |
 | bench/ | ngspice testbenches and their measurement scripts |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review and design failures |
+| layout/ | the Magic script that draws the slice, and its make rules |
+| corners/ | the configuration of the crossings, run once outside CI |
+| doc/ | design review, design failures, corners and the slice's layout plot |
 | tests/ | pytest cases; inputs written here are in tests/cases |
