@@ -140,9 +140,14 @@ otherwise.
        from reset, and prints the ph_o to ph_a and ph_a to ph_b gaps and the
        slowest phase edge at a slice. thresholds_fast runs the controller
        with rate high, so S3 is closed. The step cap of 1 ns gave the same
-       seven thresholds as 0.1 ns. See the note on reltol below.
+       seven thresholds as 0.1 ns. The searches run at reltol 1e-3 (see the note
+       below the table).
      - Threshold, drift, supply and threshold_20ms rows, and the slice row,
-       all on the controller's phases. @D1_FIGURES@
+       all on the controller's phases. Without mismatch the gaps at a slice are
+       1.07 and 1.71 ns at tt, 1.64 and 2.49 ns at ss_cold and 0.94 and
+       1.26 ns at ff_hot, and the slowest edge 2.67, 3.81 and 2.06 ns
+       (``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
+       --samples 0``).
    * - D2
      - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
        (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
@@ -152,7 +157,8 @@ otherwise.
      - The headroom bench prints the tail's and the pair's Vds minus Vdsat:
        215, 220 and 183 mV for the tail and 237, 109 and 356 mV for the pair at
        tt, ss_cold and ff_hot (``signoff sim signoff/azflash.toml headroom
-       --corner tt,ss_cold,ff_hot``). The crossings are in the corners
+       --corner tt,ss_cold,ff_hot --schematic``, since the bench probes
+       devices by their schematic names). The crossings are in the corners
        document.
    * - D3
      - With az_en low the converter showed a gate step of -4.3 to -4.8 mV
@@ -165,15 +171,19 @@ otherwise.
        circuit was changed.
      - The raw error with auto-zero off comes from the thresholds bench with
        ``--at azen=0`` at the threshold row's seeds, on the controller's
-       phases. @D3_FIGURES@
+       phases. The datasheet will print it.
    * - D4
      - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
        tt and ff_hot. The input plate still follows vin until ph_o falls, so a
        step larger than the preamp's linear range saturates it while Cs is
        charged.
      - moderate
-     - The limit is written into the README as the input slew condition.
-       @D4_FIGURES@
+     - Characterised with the az_slew bench: the largest change of vin
+       between ph_g falling and ph_o falling that keeps every code right is
+       120 mV rising and 40 mV falling at tt, 80 and 40 mV at ss_cold, 160 and
+       80 mV at ff_hot (``signoff sim signoff/azflash.toml az_slew --corner
+       tt,ss_cold,ff_hot``). No cheap change of circuit or timing was found, so
+       the README states 40 mV as the input slew condition.
      - Row ``settled_input`` (step bench): conversions at 0 V and at vdd, then
        at the centres of codes 3 and 4 with a settled input, give no wrong
        code.
@@ -192,8 +202,21 @@ otherwise.
        two more r3_cmc devices on the reference nodes. They are tied to vss
        now.
      - @D6_FIGURES@
-   * - R2
-     - (First review) the gain in front of the latch per corner.
-     - 
-     - 
-     - @R2_FIGURES@
+
+The threshold searches (thresholds, thresholds_fast, drift and supply) run
+their transients at reltol 1e-3, with abstol 100 pA and vntol 10 uV, where the
+converter runs keep 1e-4. At typical this made a search 1.8 times faster. The
+differential voltage at the latch inputs just before the decision moved by
+13 uV between the two settings, 3 uV referred to the input, and a nine-step
+search at seed 2 moved single thresholds by up to 0.16 mV, which misses the
+0.1 mV that D1 set for the step cap. We accept it because the worst error of
+that seed moved by 0.09 mV against a 4 mV limit (these comparisons were made
+before abstol and vntol were set), and the sign-off would not fit
+its CPU budget otherwise.
+
+For R2 of the first review, the gain in front of the latch printed by the noise
+bench at 125 C is 4.43 at tt, 4.64 at ss_cold and 4.17 at ff_hot on the
+extracted slice, against 6.26, 6.25 and 6.02 on the schematic. The extracted
+gates and latch inputs carry about 21 and 40 fF of wiring, which lowers both
+capacitive dividers. The noise row still holds with 0.26 mV rms at most
+(``signoff sim signoff/azflash.toml noise --corner tt,ss_cold,ff_hot``).

@@ -263,13 +263,18 @@ def test_truncated_file(tmp_path):
     assert_fails(run(path))
 
 
-def test_two_top_cells_need_a_choice(tmp_path):
+def two_top_cells(tmp_path):
     layout = db.Layout()
     for name in ("A", "B"):
         cell = layout.create_cell(name)
         cell.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(0, 0, 1, 1))
     path = tmp_path / "two.gds"
     layout.write(str(path))
+    return path
+
+
+def test_two_top_cells_need_a_choice(tmp_path):
+    path = two_top_cells(tmp_path)
     assert_fails(run(path))
 
     done = run(path, "--top", "B")
@@ -278,12 +283,7 @@ def test_two_top_cells_need_a_choice(tmp_path):
 
 
 def test_netlist_names_the_cell(tmp_path):
-    layout = db.Layout()
-    for name in ("A", "B"):
-        cell = layout.create_cell(name)
-        cell.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(0, 0, 1, 1))
-    path = tmp_path / "two.gds"
-    layout.write(str(path))
+    path = two_top_cells(tmp_path)
     netlist = tmp_path / "b.spice"
     netlist.write_text("* extracted\n.subckt B x y\nr1 x y 1k\n.ends B\n")
     done = run(path, "--netlist", netlist)
