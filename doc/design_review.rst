@@ -139,9 +139,9 @@ otherwise.
        the slice bench) now runs the controller's kit-cell netlist, released
        from reset, and prints the ph_o to ph_a and ph_a to ph_b gaps and the
        slowest phase edge at a slice. thresholds_fast runs the controller
-       with rate high, so S3 is closed. The step cap of 1 ns gave the same
-       seven thresholds as 0.1 ns. The searches run at reltol 1e-3 (see the note
-       below the table).
+       with rate high, so S3 is closed. A step cap of 1 ns gave the same
+       seven thresholds as 0.1 ns at tt, and the searches use 0.5 ns. They
+       run at reltol 1e-3 (see the note below the table).
      - Threshold, drift, supply and threshold_20ms rows, and the slice row,
        all on the controller's phases. Without mismatch the gaps at a slice are
        1.07 and 1.71 ns at tt, 1.64 and 2.49 ns at ss_cold and 0.94 and
@@ -204,8 +204,8 @@ otherwise.
      - @D6_FIGURES@
 
 The threshold searches (thresholds, thresholds_fast, drift and supply) run
-their transients at reltol 1e-3, with abstol 100 pA and vntol 10 uV, where the
-converter runs keep 1e-4. At typical this made a search 1.8 times faster. The
+their transients at reltol 1e-3, with abstol 100 pA, vntol 10 uV and a 0.5 ns
+step cap, where the converter runs keep 1e-4. At typical this made a search 1.8 times faster. The
 differential voltage at the latch inputs just before the decision moved by
 13 uV between the two settings, 3 uV referred to the input, and a nine-step
 search at seed 2 moved single thresholds by up to 0.16 mV, which misses the
