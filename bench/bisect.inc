@@ -37,8 +37,6 @@ while step < steps
   let tmax = @vcap[dc]
   let tolerance = @vtol[dc]
   option reltol = $&tolerance
-  option abstol = 1e-10
-  option vntol = 1e-5
   if edge > 0
     save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) v(ph_o) v(ph_a) v(ph_b) v(ph_g) v(ph_l)
   else

@@ -1,5 +1,5 @@
 * Threshold rig: ladder, bias and seven slices, each slice with its own input, phases from the controller
-.param vdd=1.2 azen=1 rate=0 tcap=0.5n tstop=67.5n tolerance=1e-3
+.param vdd=1.2 azen=1 rate=0 tcap=1n tstop=67.5n tolerance=1e-4
 .param v1=0.576 v2=0.584 v3=0.592 v4=0.600 v5=0.608 v6=0.616 v7=0.624
 .param tjump=1 far1={v1} far2={v2} far3={v3} far4={v4} far5={v5} far6={v6} far7={v7}
 
@@ -70,12 +70,9 @@ cwa ph_a 0 40f
 cwy byp 0 40f
 
 * end, step cap and reltol of the transients, read by the search
-* The searches run at reltol 1e-3, 1.8 times faster than the 1e-4 of the converter runs.
-* The latch input at the decision moved by 3 uV input-referred between the two, and a
-* nine-step search moved a threshold by at most 0.16 mV (tt, seed 2). At 1e-3 with the
-* default abstol, vntol and a 1 ns step cap, 3 of 24 searches stopped with 'Timestep too
-* small' on vrefp or ibias, and with abstol 100 pA and vntol 10 uV one of 34 still did. The
-* searches now take those tolerances and a 0.5 ns cap, which ran both kinds of case through.
+* The searches run at the converter runs' reltol of 1e-4. At 1e-3 they were 1.8 times
+* faster, but about one search in ten stopped with 'Timestep too small' on vrefp, ibias or
+* ph_e, whatever the step cap and absolute tolerances.
 vstop stop 0 {tstop}
 vcap cap 0 {tcap}
 vtol tol 0 {tolerance}

@@ -140,8 +140,8 @@ otherwise.
        from reset, and prints the ph_o to ph_a and ph_a to ph_b gaps and the
        slowest phase edge at a slice. thresholds_fast runs the controller
        with rate high, so S3 is closed. A step cap of 1 ns gave the same
-       seven thresholds as 0.1 ns at tt, and the searches use 0.5 ns. They
-       run at reltol 1e-3 (see the note below the table).
+       seven thresholds as 0.1 ns at tt. The searches run at reltol 1e-4,
+       as the converter runs do (see the note below the table).
      - Threshold, drift, supply and threshold_20ms rows, and the slice row,
        all on the controller's phases. Without mismatch the gaps at a slice are
        1.07 and 1.71 ns at tt, 1.64 and 2.49 ns at ss_cold and 0.94 and
@@ -201,18 +201,23 @@ otherwise.
      - The ladder's end dummies were shorted onto vrefp and vrefn, which hung
        two more r3_cmc devices on the reference nodes. They are tied to vss
        now.
-     - @D6_FIGURES@
+     - The long_run bench, the same staircase of 78 conversions over 8 us on
+       the extracted slices without mismatch, ran to its end with no missing
+       code, no step down and no ngspice error at tt and ff_hot and ss_cold
+       (``signoff sim signoff/azflash.toml long_run --corner tt``, and the same
+       at the other corners). It has no row, since one run takes 46 to 53
+       CPU-minutes.
 
-The threshold searches (thresholds, thresholds_fast, drift and supply) run
-their transients at reltol 1e-3, with abstol 100 pA, vntol 10 uV and a 0.5 ns
-step cap, where the converter runs keep 1e-4. At typical this made a search 1.8 times faster. The
-differential voltage at the latch inputs just before the decision moved by
-13 uV between the two settings, 3 uV referred to the input, and a nine-step
-search at seed 2 moved single thresholds by up to 0.16 mV, which misses the
-0.1 mV that D1 set for the step cap. We accept it because the worst error of
-that seed moved by 0.09 mV against a 4 mV limit (these comparisons were made
-before abstol and vntol were set), and the sign-off would not fit
-its CPU budget otherwise.
+The controller's 698 MOSFETs make each threshold search 1.7 times as costly as
+with ideal phases. We tried reltol 1e-3 for the searches. At typical it made a
+search 1.8 times faster, the differential voltage at the latch inputs just
+before the decision moved by 13 uV (3 uV referred to the input), and a
+nine-step search at seed 2 moved single thresholds by up to 0.16 mV. But about
+one search in ten then stopped with 'Timestep too small' (on vrefp, ibias or
+ph_e), with a 1 ns or a 0.5 ns step cap and with abstol 100 pA and vntol 10 uV,
+so the searches are back at 1e-4 and the sign-off runs over its CPU budget,
+which the pending list records. The slice bench alone runs at 1e-3, where all
+24 of its runs completed.
 
 For R2 of the first review, the gain in front of the latch printed by the noise
 bench at 125 C is 4.43 at tt, 4.64 at ss_cold and 4.17 at ff_hot on the

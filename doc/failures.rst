@@ -74,15 +74,14 @@ Slow ph_l edge after the mirrored latch
 Long run stopped at a looser tolerance
   With reltol 1e-3 for every run, the staircase of the whole converter at
   ss_cold stopped at 1.19 us with 'Timestep too small' in the clock buffer.
-  The converter runs are back at reltol 1e-4, and only the threshold searches,
-  which are short, run at 1e-3.
+  The converter runs are back at reltol 1e-4.
 
 Threshold searches stopped at a looser tolerance
-  At reltol 1e-3 and a 1 ns step cap, 3 of 24 threshold searches stopped with
-  'Timestep too small', on vrefp as the latch fired or on ibias at a clock
-  edge, and the bisection went on with the outputs of the broken transient.
-  With abstol 100 pA and vntol 10 uV one supply search of 34 still stopped on
-  vrefp. A 0.5 ns step cap ran that case and the ibias case through, and is
-  used in every search. Where the reference nodes lose convergence was not
+  At reltol 1e-3, 3 of 24 threshold searches stopped with 'Timestep too small',
+  on vrefp as the latch fired or on ibias at a clock edge, and the bisection
+  went on with the outputs of the broken transient (the sign-off voids such a
+  run). abstol 100 pA with vntol 10 uV, and a 0.5 ns step cap, each ran the
+  failing cases through but stopped others, on vrefp and on ph_e. The searches
+  are back at reltol 1e-4. Where the reference nodes lose convergence was not
   found. The r3_cmc resistors of the ladder warn that V(i1,c) exceeds vmax at
   ff, which makes them the first suspect.

@@ -33,6 +33,7 @@ vdd vdd 0 {{vdd}}
 {sources}
 vstop stop 0 1n
 vcap cap 0 0.1n
+vtol tol 0 1e-3
 {circuit}
 .control
 let ideal = 0.576 + 8m * vector(7)

@@ -27,51 +27,37 @@ the decision.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 25 C) come from the schematic netlists,
-with no layout extracted yet, and each names the `signoff sim` run that made it.
-The last column is the worst over the row's corners and seeds in the sign-off run
-of `.ci/run` (`signoff run -v signoff/azflash.toml`, on a clean clone). Rows not
-met yet stand in `signoff/pending` with their reason.
+Every transistor row runs on the drawn and extracted slice (capacitance only,
+from Magic through `signoff`), with the ladder, the bias and the controller's
+kit cells as schematics and the controller's own phases. The figures below come
+from the sign-off of `.ci/run` on a clean clone of commit @COMMIT@: the typical
+column is the worst at tt, the last column the worst over the row's corners and
+seeds. Rows not met yet stand in `signoff/pending` with their reason.
 
-| Row | Limit | Typical | Worst in sign-off | Run of the typical figure |
-|---|---|---|---|---|
-| threshold: worst \|threshold - ideal\| after auto-zero, 8 seeds | 4 mV | 0.97 mV | 1.41 mV (ff_hot, seed 1) | `signoff sim signoff/azflash.toml thresholds --corner tt` |
-| drift: worst span of a threshold, -40 to 125 C, 4 seeds | 1.5 mV | 0.63 mV | 0.63 mV (tt only) | `signoff sim signoff/azflash.toml drift --corner tt` |
-| supply: worst span of a threshold, 1.08 to 1.32 V, 2 seeds | 1.5 mV | 0.44 mV | 0.44 mV (tt, seed 1) | `signoff sim signoff/azflash.toml supply --corner tt` |
-| noise: input-referred at 125 C, .noise plus kT/C (an estimate) | 0.6 mV rms | 0.32 mV rms | 0.33 mV rms (ff_hot) | `signoff sim signoff/azflash.toml noise --corner tt` |
-| ramp_tt, ramp: missing codes along the ramp | 0 | 0 | 0 at every corner | `signoff sim signoff/azflash.toml ramp --corner tt` |
-| monotonic_tt, monotonic: steps down along the ramp | 0 | 0 | 0 at every corner | same run |
-| power: supply and references at 10 MS/s | 500 uW | 281 uW | 281 uW (tt only) | `signoff sim signoff/azflash.toml power` |
-| model_agreement | 1 mV | pending: no model yet | | |
-| dnl (stretch) | 0.25 LSB | pending: no model yet | | |
-| threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | 1.66 mV (ss_cold, seed 6) | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
-| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | | |
-| centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | 0 (tt only) | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
-| startup (project row): error of the first valid code after power-up | 0 | 0 | 0 (tt only) | `signoff sim signoff/azflash.toml startup` |
+@TABLE@
 
-In that run, on a clean clone of commit d50ee9f with nothing else on the machine,
-the whole of `.ci/run` took 21 minutes on 8 cores and its longest bench run, the
-ramp at ss_cold, 691 s.
+@CIRUN@
 
-Other figures of the same runs:
+Other figures:
 
-| Figure | Typical | Run |
+| Figure | Value | Source and run |
 |---|---|---|
-| threshold errors without mismatch, t1 to t7: the ladder's end error from the 100 Ohm reference sources | +0.16 to -0.16 mV | `signoff sim signoff/azflash.toml thresholds --corner tt --samples 0` |
-| raw threshold error with auto-zero off (az_en low), worst of 8 seeds | 4.72 mV | `signoff sim signoff/azflash.toml thresholds --corner tt --samples 8 --at azen=0` |
-| centres bench with auto-zero off, 3 seeds | 3 to 4 codes wrong | `signoff sim signoff/azflash.toml centres --corner tt --samples 3 --at azen=0` |
-| ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 858 ps, 1019 ps | ramp run above |
-| the same at ss_cold and at ff_hot | 1223 ps, 1525 ps; 748 ps, 790 ps | `signoff sim signoff/azflash.toml ramp --corner ss_cold` (and `--corner ff_hot`) |
-| ph_b rise to ph_l rise | 23.3 ns | ramp run above |
-| first valid code after reset release (conversion 1 is not flagged) | 205 ns | ramp run above |
-| vcm when reset is released 2 us after power-up | 0.528 V | startup run above |
-| gain from vin to the latch input (2 alpha A beta) at 125 C | 6.76 | noise run above |
+@OTHER@
 | controller | 77 cells, 10 flip-flops, 1 latch, 698 MOSFETs | `make ctrl-count` |
 
-Junction areas come from the kit's own defaults, which compute them when as and
-ad are zero. An operating point of one slice at typical, run by hand in ngspice
-outside the benches, showed 3.2 fF of drain junction on each input device and
-0.3 to 0.6 fF on the switches.
+### The drawn slice
+
+![layout of one slice](doc/slice_layout.png)
+
+The slice is 33.74 x 79.78 um (2692 um2), drawn by `layout/azflash_slice.tcl`
+from the kit's device generators, with 546 fF of extracted wiring capacitance
+(`signoff run signoff/slice.toml`). From the bottom, the rows hold the load
+resistors interleaved with dummies, the input pair in common centroid with its
+split tail, the NMOS and PMOS switches mirrored about the centre, and the
+StrongARM and SR latch, also mirrored, in a p+ ring of their own. The MIM
+capacitors sit above the loads and the pair, the p side left and the n side
+right. DRC (the kit's KLayout deck), LVS and the project's own LU.b and
+wide-line spacing counts are clean.
 
 ## Use
 
@@ -95,7 +81,9 @@ counting of the ramp, and the ngspice includes that search the thresholds and su
 the noise.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
-besides ngspice, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
+besides ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (with its Python
+module) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what Debian
+and PyPI serve and stops with a message naming what they do not.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Items still
 open stand in `signoff/pending`, each with its reason, and `.ci/run` prints that
 list.
