@@ -144,8 +144,9 @@ otherwise.
        as the converter runs do (see the note below the table).
      - Threshold, drift, supply and threshold_20ms rows, and the slice row,
        all on the controller's phases. Without mismatch the gaps at a slice are
-       1.07 and 1.71 ns at tt, 1.64 and 2.49 ns at ss_cold and 0.94 and
-       1.26 ns at ff_hot, and the slowest edge 2.67, 3.81 and 2.06 ns
+       1.08 and 1.69 ns at tt, 1.62 and 2.60 ns at ss_cold and 0.91 and
+       1.26 ns at ff_hot, and the slowest edge (ph_b rising) 2.64, 3.73 and
+       2.05 ns
        (``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
        --samples 0``).
    * - D2

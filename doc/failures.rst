@@ -62,8 +62,10 @@ Latch offset from the first slice layout
   back to within 0.9 mV, which located the fault. The latch and its PMOS row
   are now drawn as mirror images about the centre, with the input pair
   interleaved ABAB, so that xa and xb differ by 0.4 fF and ra and rb by 0.8 fF.
-  The systematic threshold error at typical is now -0.1 to -0.5 mV in the
-  seven-slice rig.
+  Without mismatch the thresholds of the seven-slice rig now sit -0.66 to
+  -1.03 mV from their ideal values at typical. The cross switches of the latch inputs and the gates are not
+  mirrored, so ln runs 9.1 um in the switch channels where lp runs 6.4 um, which
+  is the next place to look.
 
 Slow ph_l edge after the mirrored latch
   The mirrored latch first ran ph_l on full-width tracks to columns at both
