@@ -52,7 +52,11 @@ corner.
 The slice is simulated as extracted from its layout (capacitance only), and the
 ladder, bias and controller as schematics. The figures below come from commit
 9407515, and each names its run folder under ``/work/runs``. The commands and
-their CPU times are listed at the end.
+their CPU times are listed at the end. At that commit the threshold searches
+ran at reltol 1e-3. They are back at 1e-4 now, and the same search without
+mismatch at tt, ss_cold and ff_hot gave the same seven thresholds within one
+bisection step of 0.19 mV (``signoff sim signoff/azflash.toml thresholds
+--corner tt,ss_cold,ff_hot --samples 0``).
 
 Noise and the gain in front of the latch
 ----------------------------------------
