@@ -30,19 +30,44 @@ the decision.
 Every transistor row runs on the drawn and extracted slice (capacitance only,
 from Magic through `signoff`), with the ladder, the bias and the controller's
 kit cells as schematics and the controller's own phases. The figures below come
-from the sign-off of `.ci/run` on a clean clone of commit @COMMIT@: the typical
+from the sign-off of `.ci/run` on a clean clone of commit 98beb7f: the typical
 column is the worst at tt, the last column the worst over the row's corners and
 seeds. Rows not met yet stand in `signoff/pending` with their reason.
 
-@TABLE@
+| Row | Limit | Typical | Worst | Run |
+|---|---|---|---|---|
+| threshold: worst \|threshold - ideal\| after auto-zero, 8 seeds | 4 mV | 3.28 mV (seed 8) | 3.47 mV (ff_hot, seed 8) | `signoff sim signoff/azflash.toml thresholds --corner tt` |
+| drift: worst span of a threshold, -40 to 125 C, 4 seeds | 1.5 mV | 1.03 mV (seed 3) | tt only | `signoff sim signoff/azflash.toml drift` |
+| supply: worst span of a threshold, 1.08 to 1.32 V, 2 seeds | 1.5 mV | 0.84 mV (seed 2) | 0.84 mV (tt) | `signoff sim signoff/azflash.toml supply --corner tt` |
+| noise: input-referred at 125 C, .noise plus kT/C (an estimate) | 0.6 mV rms | 0.25 mV rms | 0.26 mV rms (ff_hot) | `signoff sim signoff/azflash.toml noise --corner tt` |
+| ramp_tt, ramp: missing codes along the ramp | 0 | 0 | 0 at every corner | `signoff sim signoff/azflash.toml ramp --corner tt` |
+| monotonic_tt, monotonic: steps down along the ramp | 0 | 0 | 0 at every corner | same run |
+| power: supply and references at 10 MS/s | 500 uW | 242 uW | tt only | `signoff sim signoff/azflash.toml power` |
+| threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | missed: 4.03 mV (ss_cold, seed 7), 1 seed of 8 over | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
+| model_agreement, dnl (stretch) | 1 mV, 0.25 LSB | pending: no model yet | | |
+| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | | |
+| centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | tt only | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
+| startup (project row): error of the first valid code after power-up | 0 | 0 | tt only | `signoff sim signoff/azflash.toml startup` |
+| settled_input (project row): wrong codes after conversions at 0 V and vdd, 3 runs | 0 | 0 | tt only | `signoff sim signoff/azflash.toml step` |
+| slice threshold (slice alone, middle tap), 8 seeds | 4 mV | 2.91 mV (seed 8) | 2.91 mV (tt, seed 8) | `signoff sim signoff/slice.toml slice --corner tt` |
+| latchup_ties, wide_spacing (the project's own LU.b and wide-line counts) | 0, 0 | 0, 0 | | `signoff sim signoff/slice.toml rules` |
 
-@CIRUN@
+In that run the whole of `.ci/run` took 53 minutes on 8 cores, its sign-off
+375.5 CPU-minutes (355.0 for the converter, 20.4 for the slice), and its longest
+bench run was the ramp at ss_cold with 1081 s. Both are over the budget of
+30 minutes and 200 CPU-minutes, which the pending list records. The converter
+ends SIGNOFF OPEN on the pending rows, the slice SIGNOFF PASS.
 
 Other figures:
 
 | Figure | Value | Source and run |
 |---|---|---|
-@OTHER@
+| thresholds without mismatch, t1 to t7 | -0.66 to -1.03 mV (tt), -0.28 to -0.84 mV (ss_cold), -0.84 to -1.22 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` |
+| ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 1.08 and 1.69 ns (tt), 1.62 and 2.60 ns (ss_cold), 0.91 and 1.26 ns (ff_hot) | extracted, ramp runs of the sign-off |
+| ph_b rise to ph_l rise | 22.8 ns (tt) | same ramp run |
+| vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off |
+| gain from vin to the latch input (2 alpha A beta) at 125 C | 4.43 (tt), 4.64 (ss_cold), 4.17 (ff_hot) | extracted, noise runs of the sign-off; 6.26, 6.25 and 6.02 on the schematic (`--schematic`) |
+| raw threshold error with auto-zero off | not yet measured on the controller's phases and extracted slices | for the datasheet |
 | controller | 77 cells, 10 flip-flops, 1 latch, 698 MOSFETs | `make ctrl-count` |
 
 ### The drawn slice
