@@ -51,7 +51,7 @@ corner.
 
 The slice is simulated as extracted from its layout (capacitance only), and the
 ladder, bias and controller as schematics. The figures below come from commit
-9407515, and each names its run folder under ``/work/runs``. The commands and
+9407515, and each names its run. The commands and
 their CPU times are listed at the end. At that commit the threshold searches
 ran at reltol 1e-3. They are back at 1e-4 now, and the same search without
 mismatch at tt, ss_cold and ff_hot gave the same seven thresholds within one
@@ -441,38 +441,38 @@ time is the user time of the whole command.
      - Command
      - CPU time
    * - r2_3
-     - ``signoff sim signoff/azflash.toml noise headroom --corner tt,ss_cold,ff_hot --out /work/runs/r2_3 -j 3``
+     - ``signoff sim signoff/azflash.toml noise headroom --corner tt,ss_cold,ff_hot -j 3``
      - 3.5 s
    * - cross_short_3
-     - ``signoff sim corners/crossings.toml noise headroom --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --out /work/runs/cross_short_3 -j 3``
+     - ``signoff sim corners/crossings.toml noise headroom --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs -j 3``
      - 5.0 s
    * - r2_sch_3
-     - ``signoff sim signoff/azflash.toml noise --corner tt,ss_cold,ff_hot --schematic --out /work/runs/r2_sch_3 -j 3``
+     - ``signoff sim signoff/azflash.toml noise --corner tt,ss_cold,ff_hot --schematic -j 3``
      - 1.9 s
    * - r2_headroom_3
-     - ``signoff sim signoff/azflash.toml headroom --corner tt,ss_cold,ff_hot --schematic --out /work/runs/r2_headroom_3 -j 3``
+     - ``signoff sim signoff/azflash.toml headroom --corner tt,ss_cold,ff_hot --schematic -j 3``
      - 1.7 s
    * - cross_headroom_3
-     - ``signoff sim corners/crossings.toml headroom --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --schematic --out /work/runs/cross_headroom_3 -j 3``
+     - ``signoff sim corners/crossings.toml headroom --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --schematic -j 3``
      - 2.2 s
    * - thr_signoff
-     - ``signoff sim signoff/azflash.toml thresholds --corner tt,ff_hot --samples 0 --out /work/runs/thr_signoff -j 2``
+     - ``signoff sim signoff/azflash.toml thresholds --corner tt,ff_hot --samples 0 -j 2``
      - 3 min 27 s
    * - thr_sscold
-     - ``signoff sim signoff/azflash.toml thresholds --corner ss_cold --samples 0 --out /work/runs/thr_sscold``
+     - ``signoff sim signoff/azflash.toml thresholds --corner ss_cold --samples 0``
      - 2 min 30 s
    * - cross_thr_3
-     - ``signoff sim corners/crossings.toml thresholds --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --samples 0 --out /work/runs/cross_thr_3 -j 3``
+     - ``signoff sim corners/crossings.toml thresholds --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --samples 0 -j 3``
      - 8 min 54 s
    * - cross_thr_sch_3
-     - ``signoff sim corners/crossings.toml thresholds --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --samples 0 --schematic --out /work/runs/cross_thr_sch_3 -j 3``
+     - ``signoff sim corners/crossings.toml thresholds --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --samples 0 --schematic -j 3``
      - 7 min 16 s
    * - r4_nom_2
-     - ``signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold --samples 0 --at rate=0 --at tjump=68n --at tstop=167.5n --out /work/runs/r4_nom_2``
+     - ``signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold --samples 0 --at rate=0 --at tjump=68n --at tstop=167.5n``
      - 4 min 20 s
    * - r4_mc_2
-     - ``signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold --samples 2 --at rate=0 --at tjump=68n --at tstop=167.5n --out /work/runs/r4_mc_2 -j 2``
+     - ``signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold --samples 2 --at rate=0 --at tjump=68n --at tstop=167.5n -j 2``
      - 8 min 44 s
    * - thr_sscold_mc
-     - ``signoff sim signoff/azflash.toml thresholds --corner ss_cold --samples 2 --out /work/runs/thr_sscold_mc -j 2``
+     - ``signoff sim signoff/azflash.toml thresholds --corner ss_cold --samples 2 -j 2``
      - 4 min 55 s
