@@ -290,6 +290,8 @@ def report(slices, stages, noise_mv, found=None, dnl=None, inl=None):
     if found is not None:
         lines.append(f"agreement_mv = {agreement(slices, found) * 1e3:.3f}")
     if dnl is not None:
+        lines += [f"dnl_{code}_lsb = {value:.4f}" for code, value in enumerate(dnl, start=1)]
+        lines += [f"inl_{k}_lsb = {value:.4f}" for k, value in zip(SLICES, inl)]
         lines.append("dnl_lsb = {:.4f}".format(np.max(np.abs(dnl))))
         lines.append("inl_lsb = {:.4f}".format(np.max(np.abs(inl))))
     return lines
