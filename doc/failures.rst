@@ -87,3 +87,40 @@ Threshold searches stopped at a looser tolerance
   are back at reltol 1e-4. Where the reference nodes lose convergence was not
   found. The r3_cmc resistors of the ladder warn that V(i1,c) exceeds vmax at
   ff, which makes them the first suspect.
+
+Stock power grid on a narrow core
+  At 40 % utilization the controller's core was 52 um wide, and the stock grid
+  stopped with PDN-0185, since its TopMetal1 straps start 13.6 um in and take
+  40 um. The flow runs at 30 % now.
+
+Kept cells without supplies
+  Cells of the phase stage marked do-not-touch are skipped by the flow's later
+  global connections (ODB-0383), so they would have had no VDD or VSS.
+  `keep.tcl` connects the supplies first and marks the cells after.
+
+Resizer stopped at the kept stage
+  half drives nine loads, one over Liberty's fanout limit, and the resizer
+  stopped with RSZ-3006 when the buffer it wanted to add would have driven a
+  pin of the stage. Each net into the stage now keeps its driver for the
+  stage's pins alone, and its other loads sit behind a buffer that the flow may
+  split. Timing-driven placement hit the same stop and is off.
+
+Clock tree at the kept latch
+  Clock tree synthesis stopped with ODB-0370, because it could not reconnect the
+  gate of the do-not-touch bypass latch. The latch is left unmarked, and it
+  keeps its cell all the same, since no other cell shares its footprint.
+
+Unannotated nets after the stage's buffers
+  insert_buffer crashes without names of its own. The first names gave a buffer
+  and its output net the same name, and OpenSTA then could not resolve that
+  net's nodes in the SPEF, so a driver was timed without parasitics. Buffers
+  and nets now have different names, and the figures fail on any driver
+  without parasitics, except outputs left open.
+
+Timer's own loop cuts
+  The first SDC cut the non-overlap loop at its three delay cells. OpenSTA looks
+  for loops on the whole netlist, arcs disabled by the SDC included, and cut the
+  routed netlist at a_gate A to Y as well, which left ph_a without a timed path and the STA check
+  failed on an unconstrained endpoint. Its cuts follow the netlist's order and
+  differ between the synthesised and the routed netlists. The SDC now names its
+  cuts on the routed netlist, and the figures fail when it cuts anywhere else.

@@ -45,7 +45,8 @@ seeds. Rows not met yet stand in `signoff/pending` with their reason.
 | power: supply and references at 10 MS/s | 500 uW | 242 uW | tt only | `signoff sim signoff/azflash.toml power` |
 | threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | missed: 4.03 mV (ss_cold, seed 7), 1 seed of 8 over | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
 | model_agreement, dnl (stretch) | 1 mV, 0.25 LSB | pending: no model yet | | |
-| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | | |
+| route, setup_slack, hold_slack: the controller through the stock flow, worst of the slow and fast corners with 5 % derate | 0, 0 ns, 0 ns | 0, 2.40 ns, 0.12 ns | tt only (one flow run) | `signoff sim signoff/azflash.toml flow --corner tt` |
+| logic_bench, logic_reset | 0, 0 | pending: not wired into sign-off yet | | |
 | centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | tt only | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
 | startup (project row): error of the first valid code after power-up | 0 | 0 | tt only | `signoff sim signoff/azflash.toml startup` |
 | settled_input (project row): wrong codes after conversions at 0 V and vdd, 3 runs | 0 | 0 | tt only | `signoff sim signoff/azflash.toml step` |
@@ -102,12 +103,13 @@ make test
 The tests run the controller's self-checking testbench in Icarus Verilog, on the
 RTL and on the synthesised netlist, and check the measurement code of the
 benches against known answers: the SPICE writer of the controller, the code
-counting of the ramp, and the ngspice includes that search the thresholds and sum
-the noise.
+counting of the ramp, the ngspice includes that search the thresholds and sum
+the noise, and the reading of the controller's route report and STA logs.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (with its Python
-module) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what Debian
+module), the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under
+`$FLOW_HOME` (with openroad and sta on the path). `.ci/run` installs what Debian
 and PyPI serve and stops with a message naming what they do not.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Items still
 open stand in `signoff/pending`, each with its reason, and `.ci/run` prints that
@@ -173,14 +175,109 @@ The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
 falls, landing half an LSB above or below each tap, on the extracted slices
 (`signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot`).
 
+## Controller layout
+
+The controller is placed and routed by the kit's stock OpenROAD-flow-scripts
+(`$FLOW_HOME`, platform ihp-sg13g2), from the very netlist that `flow/synth.tcl`
+writes for the converter benches. One script runs the flow and its timing:
+
+```
+bash flow/route.sh
+signoff sim signoff/azflash.toml flow --corner tt    # the same, as the sign-off bench
+```
+
+Everything it writes goes under `build/flow` (the flow's results, logs and
+reports, and the two STA logs), and nothing under `$FLOW_HOME`. After the flow,
+OpenSTA reads the routed netlist with the flow's SPEF twice, once with the slow
+Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), both with a
+5 % derate. The worst setup and hold slack of the two runs are the figures of the
+rows setup_slack and hold_slack. The row route takes the detailed router's
+violations from its DRC report, which must agree with the count in its log.
+`tools/flow_figures.py` reads all of these and stops with an error on a missing
+or garbled report, on a driver without parasitics, on a loop that the timer cut
+by itself, and on any change to the phase stage.
+
+| Figure | Limit | Slow | Fast |
+|---|---|---|---|
+| detailed-route violations | 0 | 0 | |
+| worst setup slack | 0 ns | 2.40 ns (ph_o, through b_delay) | 5.46 ns |
+| worst hold slack | 0 ns | 0.31 ns | 0.12 ns (valid) |
+
+The flow took 47 s wall and 55 s of CPU time on two cores (`NUM_CORES=2`), and
+the two STA runs about a second more.
+
+The settings in `flow/orfs/config.mk` that depart from the platform's are these:
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow and fast, from `$PDK_ROOT` | the flow repairs both corners, with the Liberty files that the STA reads |
+| CORE_UTILIZATION | 30 % | the stock grid's TopMetal1 straps need a core at least 54 um wide |
+| MAKE_TRACKS, FASTROUTE_TCL | 0.48 by 0.42 um on Metal1 to Metal5, layer adjustment 0.3 | the platform's tracks miss the cells' grid |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/orfs/post_cts.tcl` | timing is repaired after the clock tree, with the SDC read again so that the port budgets follow the tree |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| FILL_CELLS | fill_1 and fill_2 | no decap cells |
+| PRE_FLOORPLAN_TCL | `flow/orfs/keep.tcl` | keeps the phase stage |
+| BUFFER_PORTS_ARGS | -inputs | the phases reach their ports unbuffered |
+| GPL_TIMING_DRIVEN | 0 | timing-driven placement stops where it would buffer a net into the kept stage |
+
+### The phase stage in the flow
+
+The 19 kit cells of `azflash_ctrl_phases` keep their sizes, and the nets they
+drive get no buffers, so the routed stage is the one that the benches simulate.
+`keep.tcl` marks the cells and their nets do-not-touch before the floorplan. The
+bypass latch is left unmarked, because the clock tree must reach its gate, and no
+other cell shares its footprint anyway. OpenROAD's resizer stops with an error
+when a buffer it adds would drive one of the stage's pins, so each net into the
+stage (upper, middle, half, fast, bypass_sampled, rst_n) keeps its driver for the
+stage alone, and its other loads move behind a buffer that the flow may size and
+split. `flow_figures.py` then compares the stage's cells and the loads of its
+nets in the synthesised and the routed netlists.
+
+### Constraints
+
+`flow/orfs/constraint.sdc` sets the 25 ns clock, the 5 % derate and these budgets,
+counted from the registers' mean clock arrival (`at_mean_arrival` of signoff's
+`sdc.tcl`), so that they follow the clock tree once it is built:
+
+| Ports | Budget | Reason |
+|---|---|---|
+| az_en, rate, rst_n, therm[6:0] | input delay 5.0 ns at most, 0.2 ns at least | driven by registers elsewhere in the chip and by the slices' latches; rst_n is taken as released by the chip's reset synchroniser, so recovery and removal are checked |
+| code[2:0], valid | output delay 5.0 ns at most, 0 ns at least, rising edge | read by the buck controller's registers |
+| ph_b, ph_l, ph_e, ph_g, ph_o, ph_a, byp | the same, against both edges | a phase must settle within the first 7.5 ns of its 12.5 ns slot |
+
+The phases carry loads of 0.2 pF (ph_o, ph_g), 0.15 pF (ph_a, ph_b) and 0.05 pF
+(ph_e, ph_l, byp), from the gate area that each phase drives in the seven slices
+plus the wire along them. code and valid carry 10 fF, and every input is driven
+by a buf_4.
+
+The only exceptions are in the phase stage. Its non-overlap loop (ph_o, ph_a,
+ph_b and back through the delay cells) and the hold of ph_a are ordered by gate
+delays, which the transistor benches check (see the spacing of the phase edges
+under Results). OpenSTA cuts every loop itself, at an arc that follows the
+netlist's order, and it ignores `set_disable_timing` while it looks for loops. On
+the routed netlist it cuts `phases.a_gate` A to Y and `phases.b_gate` A to Y, so
+the SDC names exactly these two arcs, and the figures stop with an error when the
+timer cuts anywhere else. ph_o and the fall of ph_b stay timed from the
+registers, while the edges of ph_a and the rise of ph_b are left to the benches.
+The bypass latch and switch need no exception. The latch closes on the falling
+edge that launches a new bypass sample, and its hold check (0.15 ns at the fast
+corner) is what keeps that sample out until auto-zero starts. The switch's select
+is timed, although it never moves byp, because both its inputs are equal whenever
+middle changes.
+
+At the slow corner ph_o rises in 3.9 ns into its 0.2 pF, over Liberty's 2.5 ns
+limit, and the flow can't resize the kept nor3_1. The slacks above include that
+edge.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks as SPICE subcircuits: slice, ladder, bias and the top level |
 | rtl/ | the controller and its testbench |
-| flow/ | synthesis onto sg13g2_stdcell |
-| tools/ | the SPICE writer of the synthesised controller, the GDS fix-up, the layout rules and the layout plot |
+| flow/ | synthesis onto sg13g2_stdcell, and the controller's place and route (`route.sh`, `sta.tcl`, and the flow's configuration and SDC in `orfs/`) |
+| tools/ | the SPICE writer of the synthesised controller, the figures of its flow run, the GDS fix-up, the layout rules and the layout plot |
 | bench/ | ngspice testbenches and their measurement scripts |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | layout/ | the Magic script that draws the slice, and its make rules |
