@@ -81,5 +81,21 @@ the highest in 400,000 uniform steps, and every comparator decision gets its own
 Gaussian noise draw from a fixed seed. The codes pass the same majority bubble
 correction as the controller. DNL of codes 1 to 6 is each code's share of the
 histogram against their mean, so the end points fit exactly, and INL at each
-threshold is the running sum of DNL. With about 57,000 samples a code the
-histogram's own error is near 0.004 LSB.
+threshold is the running sum of DNL. About 57,000 samples fall in each code.
+In the model's tests a ramp of half as many samples over ideal thresholds gives
+less than 0.002 LSB of DNL, and one with a threshold moved by 2 mV gives its
+0.25 LSB within 0.005 LSB.
+
+Results
+-------
+
+``signoff sim signoff/azflash.toml model --corner tt --samples 4`` gave a worst
+agreement of 0.15 mV (seed 3) over the four seeds, with gains in front of the
+latch of 5.1 to 5.2 (alpha 0.69, A 5.0, beta 0.75). The transistor thresholds
+of that bench agree with the threshold bench's at the same seeds within one
+bisection step (0.19 mV; compared at seeds 1 to 3 with the clean-clone CI run of
+commit ec303d1), which shows that both draw the same mismatch. The long ramp gave a worst DNL of 0.43 LSB at tt
+(seed 4), 0.52 LSB at ss_cold (seed 2, ``--corner ss_cold --samples 2``) and
+0.27 LSB at ff_hot (seed 2), so the stretch row of 0.25 LSB is missed. The
+largest terms are the latch offsets, up to 16 mV at the latch input, or about
+3 mV at the input after the gain.
