@@ -104,7 +104,8 @@ The tests run the controller's self-checking testbench in Icarus Verilog, on the
 RTL and on the synthesised netlist, and check the measurement code of the
 benches against known answers: the SPICE writer of the controller, the code
 counting of the ramp, the ngspice includes that search the thresholds and sum
-the noise, and the reading of the controller's route report and STA logs.
+the noise, the reading of the controller's route report and STA logs, and the
+model's thresholds, bubble correction and linearity.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (with its Python
@@ -277,10 +278,11 @@ edge.
 | spice/ | the blocks as SPICE subcircuits: slice, ladder, bias and the top level |
 | rtl/ | the controller and its testbench |
 | flow/ | synthesis onto sg13g2_stdcell, and the controller's place and route (`route.sh`, `sta.tcl`, and the flow's configuration and SDC in `orfs/`) |
+| model/ | the Python model of the converter; the Model document gives its equations and where its figures come from |
 | tools/ | the SPICE writer of the synthesised controller, the figures of its flow run, the GDS fix-up, the layout rules and the layout plot |
 | bench/ | ngspice testbenches and their measurement scripts |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | layout/ | the Magic script that draws the slice, and its make rules |
 | corners/ | the configuration of the crossings, run once outside CI |
-| doc/ | design review, design failures, corners and the slice's layout plot |
+| doc/ | design review, design failures, corners, the model and the slice's layout plot |
 | tests/ | pytest cases; inputs written here are in tests/cases |
