@@ -148,7 +148,11 @@ endmodule
 // bypass turns on at the start of auto-zero. The latch carries the sampled bypass
 // to the rising edge that starts auto-zero at 20 MS/s; the switch takes the
 // flip-flop directly while middle is high (slots 2-5 at 10 MS/s), and both its
-// inputs are equal whenever middle changes.
+// inputs are equal whenever middle changes in operation.
+// An asserted reset clears several state bits at once, in any order. The reset net
+// therefore forces ph_l, ph_e, ph_g and byp to their reset levels in their last
+// gates, one gate after rst_n falls and ahead of any register's clear. ph_b, ph_a
+// and ph_o only move one way as the registers clear.
 module azflash_ctrl_phases (
   input  logic clk,
   input  logic rst_n,
@@ -166,30 +170,32 @@ module azflash_ctrl_phases (
   output logic byp
 );
 
-  logic upper_n, half_n;
+  logic upper_n, half_n, reset;
   logic b_window, latch_n, equalise_n, short_n, fast_start_n;
-  logic bypass_late, a_hold_n, ph_o_delayed, ph_a_delayed, ph_b_delayed;
+  logic bypass_late, bypass_selected, a_hold_n, ph_o_delayed, ph_a_delayed, ph_b_delayed;
 
   (* keep *) sg13g2_inv_1         upper_inverter (.Y(upper_n), .A(upper));
   (* keep *) sg13g2_inv_1         half_inverter  (.Y(half_n), .A(half));
+  (* keep *) sg13g2_inv_1         reset_inverter (.Y(reset), .A(rst_n));
 
   // slots 0-2, fast 0-1
   (* keep *) sg13g2_a21oi_1       b_decode       (.Y(b_window), .A1(middle), .A2(half_n), .B1(upper));
   // slot 2, fast 1
   (* keep *) sg13g2_o21ai_1       l_term         (.Y(latch_n), .A1(middle), .A2(fast), .B1(half));
-  (* keep *) sg13g2_nor2_1        l_decode       (.Y(ph_l), .A(upper), .B(latch_n));
+  (* keep *) sg13g2_nor3_2        l_decode       (.Y(ph_l), .A(reset), .B(upper), .C(latch_n));
   // fast 2
   (* keep *) sg13g2_nand3_1       fast_term      (.Y(fast_start_n), .A(fast), .B(upper), .C(half));
   // slot 3
   (* keep *) sg13g2_nand3_1       e_term         (.Y(equalise_n), .A(middle), .B(upper_n), .C(half_n));
-  (* keep *) sg13g2_nand2_1       e_decode       (.Y(ph_e), .A(equalise_n), .B(fast_start_n));
+  (* keep *) sg13g2_a21oi_1       e_decode       (.Y(ph_e), .A1(equalise_n), .A2(fast_start_n), .B1(reset));
   // slots 3-5
   (* keep *) sg13g2_o21ai_1       g_term         (.Y(short_n), .A1(upper), .A2(half_n), .B1(middle));
-  (* keep *) sg13g2_nand2_1       g_decode       (.Y(ph_g), .A(short_n), .B(fast_start_n));
+  (* keep *) sg13g2_nand3_1       g_decode       (.Y(ph_g), .A(short_n), .B(fast_start_n), .C(rst_n));
 
   // bypass
   (* keep *) sg13g2_dlhrq_1       bypass_latch   (.Q(bypass_late), .D(bypass_sampled), .GATE(clk), .RESET_B(rst_n));
-  (* keep *) sg13g2_mux2_1        bypass_switch  (.X(byp), .A0(bypass_late), .A1(bypass_sampled), .S(middle));
+  (* keep *) sg13g2_mux2_1        bypass_switch  (.X(bypass_selected), .A0(bypass_late), .A1(bypass_sampled), .S(middle));
+  (* keep *) sg13g2_and2_1        bypass_gate    (.X(byp), .A(bypass_selected), .B(rst_n));
 
   // non-overlap
   (* keep *) sg13g2_nor3_1        o_gate         (.Y(ph_o), .A(b_window), .B(byp), .C(ph_b_delayed));

@@ -373,7 +373,7 @@ class GateNetlist:
                         state[index] = new
                         changed = True
                         values = self.pin_values(cell, nets, state, index)
-                if info["ff"] and "clear" in info["ff"]:
+                if info["ff"] and "clear" in info["ff"] and index not in frozen:
                     clear = ternary(info["ff"]["clear"], values)
                     new = 0 if clear == 1 else (state[index] if clear == 0 or state[index] == 0 else X)
                     if widen and new != state[index]:
@@ -446,50 +446,104 @@ def transitions(gate, nets, state, drive):
     return [(nets, wide1, nets1), (nets1, wide2, nets2)], nets2, state2
 
 
-def test_gate_level_glitch_free(netlist):
-    gate = GateNetlist(netlist / "azflash_ctrl.json")
-    outputs = {name: gate.bit(name) for name in PHASES}
+def released(gate):
+    """Nets and states just after reset is released, with clk low and az_en high."""
+    outputs = [gate.bit(name) for name in PHASES]
     inputs = ["clk", "rst_n", "az_en", "rate", "therm"]
     nets = {bit: 0 for name in inputs for bit in gate.ports[name]}
     nets[gate.bit("az_en")] = 1
     state = [X] * len(gate.cells)
     gate.settle(nets, state)
-    assert all(nets[b] != X for b in outputs.values()), "unknown phase output during reset"
+    assert all(nets[b] != X for b in outputs), "unknown phase output during reset"
     _, nets, state = transitions(gate, nets, state, {"rst_n": 1})
+    return nets, state
 
-    def key(n, s):
-        return (n[gate.bit("clk")], n[gate.bit("az_en")], n[gate.bit("rate")],
-                tuple(s[i] for i in gate.sequential))
 
-    seen = {key(nets, state)}
+def state_key(gate, nets, state):
+    return (nets[gate.bit("clk")], nets[gate.bit("az_en")], nets[gate.bit("rate")],
+            tuple(state[i] for i in gate.sequential))
+
+
+def explore(gate):
+    """Every move from every reachable state: (nets, state, drive, stages, end, end_state)."""
+    nets, state = released(gate)
+    seen = {state_key(gate, nets, state)}
     queue = [(nets, state)]
-    problems = []
-    steps = 0
     while queue:
         nets, state = queue.pop()
-        clk = nets[gate.bit("clk")]
-        moves = [{"clk": 1 - clk}, {"az_en": 1 - nets[gate.bit("az_en")]},
+        moves = [{"clk": 1 - nets[gate.bit("clk")]}, {"az_en": 1 - nets[gate.bit("az_en")]},
                  {"rate": 1 - nets[gate.bit("rate")]}]
         for drive in moves:
             stages, end, end_state = transitions(gate, nets, state, drive)
-            steps += 1
-            byp = outputs["byp"]
-            for name, bit in outputs.items():
-                for start, wide, finish in stages:
-                    # the bypass turning on at the start of auto-zero races the ph_o window;
-                    # ph_o waits for the delayed ph_b, checked on transistors
-                    guarded = name == "ph_o" and start[byp] == 0 and finish[byp] == 1
-                    if wide[bit] == X and start[bit] == finish[bit] and not guarded:
-                        problems.append(f"{name} may glitch on {drive} from {key(nets, state)}")
-                if end[bit] == X:
-                    problems.append(f"{name} unknown after {drive} from {key(nets, state)}")
-                elif nets[bit] == end[bit] and stages[0][2][bit] != nets[bit]:
-                    problems.append(f"{name} pulses on {drive} from {key(nets, state)}")
-                elif "clk" not in drive and nets[bit] != end[bit]:
-                    problems.append(f"{name} follows a mode input directly on {drive}")
-            new = key(end, end_state)
+            yield nets, state, drive, stages, end, end_state
+            new = state_key(gate, end, end_state)
             if new not in seen:
                 seen.add(new)
                 queue.append((end, end_state))
+
+
+def test_gate_level_glitch_free(netlist):
+    gate = GateNetlist(netlist / "azflash_ctrl.json")
+    outputs = {name: gate.bit(name) for name in PHASES}
+    byp = outputs["byp"]
+    problems = []
+    seen = set()
+    steps = 0
+    for nets, state, drive, stages, end, _ in explore(gate):
+        key = state_key(gate, nets, state)
+        seen.add(key)
+        steps += 1
+        for name, bit in outputs.items():
+            for start, wide, finish in stages:
+                # the bypass turning on at the start of auto-zero races the ph_o window;
+                # ph_o waits for the delayed ph_b, checked on transistors
+                guarded = name == "ph_o" and start[byp] == 0 and finish[byp] == 1
+                if wide[bit] == X and start[bit] == finish[bit] and not guarded:
+                    problems.append(f"{name} may glitch on {drive} from {key}")
+            if end[bit] == X:
+                problems.append(f"{name} unknown after {drive} from {key}")
+            elif nets[bit] == end[bit] and stages[0][2][bit] != nets[bit]:
+                problems.append(f"{name} pulses on {drive} from {key}")
+            elif "clk" not in drive and nets[bit] != end[bit]:
+                problems.append(f"{name} follows a mode input directly on {drive}")
     assert not problems, "\n".join(problems[:20])
     assert len(seen) > 40 and steps > 100
+
+
+# Reset asserted in any reachable state. The reset net acts on the gates first, with
+# every register and the latch held, and the registers then clear in any order and
+# with any delays, which ternary simulation covers by taking them all as unknown.
+RESET_LEVELS = {"ph_b": 0, "ph_l": 0, "ph_e": 0, "ph_g": 1, "ph_o": 1, "ph_a": 1, "byp": 0}
+
+
+def reset_problems(gate):
+    outputs = {name: gate.bit(name) for name in PHASES}
+    flops = [i for i in gate.sequential if gate.library[gate.cells[i]["type"]]["ff"]]
+    problems = []
+    visited = set()
+    for nets, state, *_ in explore(gate):
+        key = state_key(gate, nets, state)
+        if key in visited:
+            continue
+        visited.add(key)
+        held = {i: state[i] for i in gate.sequential}
+        wide1, nets1, state1 = step(gate, nets, state, {"rst_n": 0}, held)
+        wide2, nets2, _ = step(gate, nets1, state1, {}, {i: 0 for i in flops})
+        for name, bit in outputs.items():
+            if X in (nets1[bit], nets2[bit]):
+                problems.append(f"{name} unknown during reset from {key}")
+            elif wide1[bit] == X and nets[bit] == nets1[bit]:
+                problems.append(f"{name} may glitch as rst_n falls from {key}")
+            elif wide2[bit] == X and nets1[bit] == nets2[bit]:
+                problems.append(f"{name} may glitch as the registers clear from {key}")
+            elif nets[bit] != nets1[bit] != nets2[bit]:
+                problems.append(f"{name} changes twice on reset from {key}")
+            elif nets2[bit] != RESET_LEVELS[name]:
+                problems.append(f"{name} is {nets2[bit]} in reset from {key}")
+    return problems, len(visited)
+
+
+def test_reset_assertion_glitch_free(netlist):
+    problems, states = reset_problems(GateNetlist(netlist / "azflash_ctrl.json"))
+    assert not problems, "\n".join(problems[:20])
+    assert states > 40

@@ -157,10 +157,6 @@ module azflash_ctrl_tb;
   logic [6:0] previous = '0;
   int         seen [7] = '{0, 0, 0, 0, 0, 0, 0};
 
-  // an asynchronous reset changes several state bits at once and may glitch
-  bit reset_seen = 1'b0;
-  always @(negedge rst_n) reset_seen = 1'b1;
-
   always @(clk) begin
     logic [5:0] row;
     logic [6:0] now;
@@ -176,7 +172,7 @@ module azflash_ctrl_tb;
     check(byp === bypass, $sformatf("slot %0d: byp %b, expected %b", slot, byp, bypass));
     check(valid === valid_model, $sformatf("slot %0d: valid %b, expected %b", slot, valid, valid_model));
     check(code === code_model, $sformatf("slot %0d: code %0d, expected %0d", slot, code, code_model));
-    if (watching && !reset_seen) begin
+    if (watching) begin
       for (int i = 0; i < 7; i++) begin
         int want;
         want = (now[6-i] != previous[6-i]) ? 1 : 0;
@@ -184,8 +180,7 @@ module azflash_ctrl_tb;
               $sformatf("slot %0d: output %0d changed %0d times, expected %0d", slot, i, changes[i] - seen[i], want));
       end
     end
-    previous   = now;
-    reset_seen = 1'b0;
+    previous = now;
     for (int i = 0; i < 7; i++) seen[i] = changes[i];
     -> middle;
   end
@@ -303,13 +298,28 @@ module azflash_ctrl_tb;
     az_en = 1'b1;
     rate  = 1'b0;
 
-    // reset in the middle of a conversion, released while the clock is low
+    // reset in the middle of every slot at both rates, bypassed in one of two runs,
+    // released while the clock is low; every phase changes at most once
+    for (int run = 0; run < 4; run++) begin
+      rate  = run[1];
+      az_en = run[0];
+      for (int target = 0; target < (rate ? 4 : 8); target++) begin
+        wait_slot(0);
+        wait_slot(0);
+        wait_slot(target);
+        #3 rst_n = 1'b0;
+        #1;
+        check({ph_b, ph_l, ph_e, ph_g, ph_o, ph_a, byp, code, valid} ===
+              {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 3'd0, 1'b0},
+              $sformatf("asynchronous reset in %s slot %0d", rate ? "fast" : "slow", target));
+        @(negedge clk) #2 rst_n = 1'b1;
+      end
+    end
+    rate  = 1'b0;
+    az_en = 1'b1;
     wait_slot(1);
     #3 rst_n = 1'b0;
-    #1;
-    check({ph_b, ph_l, ph_g, ph_o, ph_a, code, valid} === {1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 1'b0},
-          "asynchronous reset mid-conversion");
-    @(negedge clk) #2 rst_n = 1'b1;
+    #1 @(negedge clk) #2 rst_n = 1'b1;
     start_count = valid_pulses;
     wait_slot(0);
     wait_slot(0);
