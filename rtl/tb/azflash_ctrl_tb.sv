@@ -207,6 +207,91 @@ module azflash_ctrl_tb;
 
   int start_count;
 
+  // converter model: vin against seven thresholds with fixed-seed offsets of up to
+  // 3 mV, decided as ph_l rises and held by the SR latches until the next ph_l
+  real        threshold [7];
+  real        vin_start = 0.6, vin_slope = 0.0, vin_time = 0.0;
+  bit         deciding = 1'b0;
+  bit         converting = 1'b0;
+  int         offset_seed = 11;
+  int         draw_seed = 5;
+  int         decisions = 0;
+  int         bubbles_made = 0;
+  int         codes_seen = 0;
+  logic [2:0] expected [$];
+
+  initial
+    for (int i = 0; i < 7; i++)
+      threshold[i] = 0.576 + 0.008 * i + 1e-6 * $dist_uniform(offset_seed, -3000, 3000);
+
+  function automatic real vin_now();
+    return vin_start + vin_slope * ($realtime - vin_time);
+  endfunction
+
+  task automatic vin_ramp(input real from, input real to, input realtime duration);
+    vin_start = from;
+    vin_time  = $realtime;
+    vin_slope = (to - from) / duration;
+  endtask
+
+  task automatic vin_step(input real level);
+    vin_start = level;
+    vin_time  = $realtime;
+    vin_slope = 0.0;
+  endtask
+
+  // A quarter of the decisions get one level flipped, from two below the crossing
+  // to one above it: a wrong decision at the crossing or a bubble beside it.
+  always @(posedge ph_l) begin
+    logic [6:0] levels;
+    int         below, position;
+    real        vin;
+    if (deciding) begin
+      vin = vin_now();
+      for (int i = 0; i < 7; i++) levels[i] = vin > threshold[i];
+      below = $countones(levels);
+      check(reference_code(levels) == below,
+            $sformatf("model: thermometer %b of %0.4f V corrects to %0d", levels, vin, reference_code(levels)));
+      if ($dist_uniform(draw_seed, 0, 3) == 0) begin
+        position = below - 2 + $dist_uniform(draw_seed, 0, 3);
+        if (position >= 0 && position < 7) begin
+          levels[position] = ~levels[position];
+          bubbles_made++;
+        end
+      end
+      decisions++;
+      expected.push_back(reference_code(levels));
+      #1 therm = levels;
+    end
+  end
+
+  // each valid code against the decision of its own conversion
+  always @(negedge valid) begin
+    if (converting && rst_n) begin
+      codes_seen++;
+      if (expected.size() == 0) begin
+        check(1'b0, $sformatf("valid code %0d without a decision", code));
+      end else begin
+        logic [2:0] want;
+        want = expected.pop_front();
+        check(code === want, $sformatf("converter: code %0d, expected %0d", code, want));
+      end
+    end
+  end
+
+  task automatic vin_steps(input int count);
+    repeat (count) begin
+      @(middle);
+      repeat ($dist_uniform(draw_seed, 1, 15)) @(middle);
+      #($dist_uniform(draw_seed, 0, 11000) * 1ps);
+      case ($dist_uniform(draw_seed, 0, 7))
+        0:       vin_step(0.0);
+        1:       vin_step(1.2);
+        default: vin_step(0.550 + 1e-4 * $dist_uniform(draw_seed, 0, 1000));
+      endcase
+    end
+  endtask
+
   // the kit flip-flop models see their reset only on an edge of RESET_B
   initial rst_n = 1'b0;
 
@@ -297,6 +382,31 @@ module azflash_ctrl_tb;
     end
     az_en = 1'b1;
     rate  = 1'b0;
+
+    // converter behaviour at both rates: ramps across the window and beyond, then steps
+    rate  = 1'b0;
+    az_en = 1'b1;
+    wait_slot(0);
+    wait_slot(0);
+    deciding   = 1'b1;
+    converting = 1'b1;
+    vin_ramp(0.556, 0.644, 88 * 100ns);
+    repeat (88) wait_slot(0);
+    vin_steps(40);
+    rate = 1'b1;
+    wait_slot(0);
+    wait_slot(0);
+    vin_ramp(0.644, 0.556, 88 * 50ns);
+    repeat (88) wait_slot(0);
+    vin_steps(40);
+    rate = 1'b0;
+    wait_slot(0);
+    wait_slot(0);
+    wait_slot(1);
+    deciding = 1'b0;
+    check(expected.size() == 0, $sformatf("%0d decisions never came out as valid codes", expected.size()));
+    converting = 1'b0;
+    $display("%0d decisions, %0d with a flipped level, %0d codes checked", decisions, bubbles_made, codes_seen);
 
     // reset in the middle of every slot at both rates, bypassed in one of two runs,
     // released while the clock is low; every phase changes at most once
