@@ -1,23 +1,8 @@
 // Phase generator and thermometer encoder of the azflash window flash ADC.
-// A three-bit Gray counter, two bits on the rising and one on the falling clock
-// edge, walks the 12.5 ns half-cycle slots so that one flip-flop changes per slot
-// and the phase decode cannot glitch. A hand-built stage orders the end of
-// auto-zero by gate delay (ph_o falls, then ph_a, then ph_b rises), and the code is
-// the bubble-corrected thermometer counted to binary, registered once per conversion.
-//
-// Slot states {upper, middle, half}, slot 0 begins at a rising edge:
-//   10 MS/s  slots 0..7 = 000 001 011 010 110 111 101 100
-//   20 MS/s  slots 0..3 = 000 001 101 100
-//
-// az_en is sampled where auto-zero starts at 10 MS/s, the falling edge into slot 3.
-// At 20 MS/s auto-zero starts on a rising edge, so az_en is sampled on the falling
-// edge into slot 1 and a latch holds byp back until slot 2. rate is sampled on the
-// rising edge that ends auto-zero: the two auto-zero lengths, 5 and 2 slots, differ
-// in edge parity, so a new rate can only start at a conversion boundary anyway.
-//
-// Bubble correction: each level becomes the majority of itself and its two
-// neighbours (1 below therm[0], 0 above therm[6]); code is the number of the highest
-// level left at 1, so an ideal thermometer of k ones gives k.
+// A three-bit Gray counter steps through the half-cycle slots on both clock edges,
+// and kit cells decode the phases from it and order the end of auto-zero by their
+// gate delays. The thermometer code is bubble-corrected by a majority of three and
+// registered as a 3-bit code once per conversion.
 
 module azflash_ctrl (
   input  logic       clk,

@@ -45,7 +45,9 @@ seeds. Rows not met yet stand in `signoff/pending` with their reason.
 | power: supply and references at 10 MS/s | 500 uW | 242 uW | tt only | `signoff sim signoff/azflash.toml power` |
 | threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | missed: 4.03 mV (ss_cold, seed 7), 1 seed of 8 over | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
 | model_agreement, dnl (stretch) | 1 mV, 0.25 LSB | pending: no model yet | | |
-| logic_bench, logic_reset, route, setup_slack, hold_slack | 0, 0, 0, 0 ns, 0 ns | pending: not wired into sign-off yet | | |
+| logic_bench: failed checks of the self-checking testbench, RTL and netlist | 0 | 0 | no corners | `signoff sim signoff/azflash.toml logic --corner tt` |
+| logic_reset: output bits unknown after reset, 24 rounds from random register states, RTL and netlist | 0 | 0 | no corners | same run |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | pending: not through the stock flow yet | | |
 | centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | tt only | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
 | startup (project row): error of the first valid code after power-up | 0 | 0 | tt only | `signoff sim signoff/azflash.toml startup` |
 | settled_input (project row): wrong codes after conversions at 0 V and vdd, 3 runs | 0 | 0 | tt only | `signoff sim signoff/azflash.toml step` |
@@ -68,7 +70,7 @@ Other figures:
 | vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off |
 | gain from vin to the latch input (2 alpha A beta) at 125 C | 4.43 (tt), 4.64 (ss_cold), 4.17 (ff_hot) | extracted, noise runs of the sign-off; 6.26, 6.25 and 6.02 on the schematic (`--schematic`) |
 | raw threshold error with auto-zero off | not yet measured on the controller's phases and extracted slices | for the datasheet |
-| controller | 77 cells, 10 flip-flops, 1 latch, 698 MOSFETs | `make ctrl-count` |
+| controller | 79 cells, 10 flip-flops, 1 latch, 712 MOSFETs | `make ctrl-count` |
 
 ### The drawn slice
 
@@ -99,11 +101,12 @@ Run the tests:
 make test
 ```
 
-The tests run the controller's self-checking testbench in Icarus Verilog, on the
-RTL and on the synthesised netlist, and check the measurement code of the
-benches against known answers: the SPICE writer of the controller, the code
-counting of the ramp, and the ngspice includes that search the thresholds and sum
-the noise.
+The tests run the controller's self-checking testbench and its reset test in
+Icarus Verilog, on the RTL and on the synthesised netlist, look for glitches of the
+netlist's phases on every clock edge and on reset, and check the measurement code
+of the benches against known answers: the SPICE writer of the controller, the
+logic bench, the code counting of the ramp, the reset glitch count, and the
+ngspice includes that search the thresholds and sum the noise.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (with its Python
@@ -133,8 +136,7 @@ list.
 
 The controller works in half-cycle slots of 12.5 ns and uses both clock edges.
 Slot 0 starts at a rising edge. At the end of auto-zero ph_o falls first, then
-ph_a, then ph_b rises, each by a gate delay. The code is registered on the rising
-edge that starts slot 4 (slot 2 at 20 MS/s).
+ph_a, then ph_b rises, each by a gate delay.
 
 | Phase | High means | 10 MS/s slots | 20 MS/s slots |
 |---|---|---|---|
@@ -145,12 +147,42 @@ edge that starts slot 4 (slot 2 at 20 MS/s).
 | ph_o | storage plates held at vcm | 3 to 7 | 2 to 3 |
 | ph_a | plates at auto-zero position | 4 to 7 | 2 to 3 |
 
-Reset holds the auto-zero state of slot 4. az_en is sampled at the start of
-auto-zero at 10 MS/s, and at the falling edge into slot 1 at 20 MS/s, where a
-latch holds it until auto-zero starts. rate is sampled at the rising edge that
-ends auto-zero, since the two rates' auto-zero phases end on edges of different
-parity, so a new rate takes effect from the compare phase that follows a whole
-auto-zero. Neither mode can change a decision in progress.
+A Gray counter of three bits {upper, middle, half} names the slots, so that one
+bit changes at each edge. upper and middle change on rising edges, half on
+falling edges.
+
+| Slot | 10 MS/s state | 20 MS/s state |
+|---|---|---|
+| 0 | 000 | 000 |
+| 1 | 001 | 001 |
+| 2 | 011 | 101 |
+| 3 | 010 | 100 |
+| 4 | 110 | |
+| 5 | 111 | |
+| 6 | 101 | |
+| 7 | 100 | |
+
+The code is registered on the rising edge that starts slot 4 (slot 2 at
+20 MS/s). Before the count, each thermometer level is replaced by the majority
+of itself and its two neighbours, with a 1 below therm[0] and a 0 above
+therm[6]. The code is the number of the highest level left at 1. An ideal
+thermometer of k ones gives k, a hole below the crossing is filled (0000101
+gives 2), and a lone 1 just above the crossing counts as one more level
+(0010111 gives 4).
+
+az_en is sampled at the start of auto-zero at 10 MS/s, and at the falling edge
+into slot 1 at 20 MS/s, where a latch holds it until auto-zero starts. rate is
+sampled at the rising edge that ends auto-zero, since the two rates' auto-zero
+phases end on edges of different parity, so a new rate takes effect from the
+compare phase that follows a whole auto-zero. Neither mode can change a decision
+in progress.
+
+Reset holds the auto-zero state of slot 4. Asserting rst_n clears several state
+bits at once, in an order set by the delays of the flip-flops. The gates that
+drive ph_l, ph_e, ph_g and byp therefore take their reset levels from rst_n
+directly, one gate delay after it falls and before any register clears, while
+ph_b, ph_a and ph_o only move towards their reset levels. A reset asserted
+anywhere in a conversion changes each phase at most once.
 
 ### Input slew condition
 
