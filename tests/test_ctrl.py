@@ -496,7 +496,8 @@ def test_gate_level_glitch_free(netlist):
         for name, bit in outputs.items():
             for start, wide, finish in stages:
                 # the bypass turning on at the start of auto-zero races the ph_o window;
-                # ph_o waits for the delayed ph_b, checked on transistors
+                # ph_o waits for the delayed ph_b, and the reset_assert bench measures
+                # the margin on transistors
                 guarded = name == "ph_o" and start[byp] == 0 and finish[byp] == 1
                 if wide[bit] == X and start[bit] == finish[bit] and not guarded:
                     problems.append(f"{name} may glitch on {drive} from {key}")
