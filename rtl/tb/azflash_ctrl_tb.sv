@@ -384,8 +384,6 @@ module azflash_ctrl_tb;
     rate  = 1'b0;
 
     // converter behaviour at both rates: ramps across the window and beyond, then steps
-    rate  = 1'b0;
-    az_en = 1'b1;
     wait_slot(0);
     wait_slot(0);
     deciding   = 1'b1;
