@@ -87,3 +87,19 @@ Threshold searches stopped at a looser tolerance
   are back at reltol 1e-4. Where the reference nodes lose convergence was not
   found. The r3_cmc resistors of the ladder warn that V(i1,c) exceeds vmax at
   ff, which makes them the first suspect.
+
+Phase glitches when reset is asserted
+  Asserting rst_n clears upper, middle, half, fast and the bypass register and
+  latch together, and their own clear delays set the order in which the phase
+  decode sees them. A ternary check of the netlist over every reachable state
+  found that ph_l, ph_e, ph_g and byp could pulse on the way. In slot 2 at
+  20 MS/s, for one, ph_g dropped when fast or half cleared before middle was set.
+  The testbench without gate delays saw ph_e change twice after a reset in
+  slot 1. On transistors ph_g dipped by 77 mV at tt, 89 mV at ss_cold and 74 mV
+  at ff_hot there, below the 10 % of vdd that the reset_assert bench counts as a
+  glitch. The last gates of these four phases now take rst_n, or its inverse
+  from one inverter, as an input of their own, so they reach their reset levels
+  one gate after rst_n falls and before any register clears. ph_b, ph_a and ph_o
+  already moved one way only. The dip of ph_g fell to 25, 26 and 24 mV. ph_l's
+  gate is a double-strength three-input NOR, so that its rising edge did not
+  slow (1.9 ns from 10 to 90 % at the slices at tt, against 2.5 ns before).

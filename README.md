@@ -54,6 +54,12 @@ seeds. Rows not met yet stand in `signoff/pending` with their reason.
 | slice threshold (slice alone, middle tap), 8 seeds | 4 mV | 2.91 mV (seed 8) | 2.91 mV (tt, seed 8) | `signoff sim signoff/slice.toml slice --corner tt` |
 | latchup_ties, wide_spacing (the project's own LU.b and wide-line counts) | 0, 0 | 0, 0 | | `signoff sim signoff/slice.toml rules` |
 
+The reset gates added to the controller since then moved the threshold row at tt
+to 3.47 mV (seed 8), one step of the search above the 3.28 mV of that run, with
+each threshold within one step of where it was (`signoff sim
+signoff/azflash.toml thresholds --corner tt`, before and after). ss_cold and
+ff_hot were not run again.
+
 In that run the whole of `.ci/run` took 53 minutes on 8 cores, its sign-off
 375.5 CPU-minutes (355.0 for the converter, 20.4 for the slice), and its longest
 bench run was the ramp at ss_cold with 1081 s. Both are over the budget of
@@ -67,6 +73,8 @@ Other figures:
 | thresholds without mismatch, t1 to t7 | -0.66 to -1.03 mV (tt), -0.28 to -0.84 mV (ss_cold), -0.84 to -1.22 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` |
 | ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 1.08 and 1.69 ns (tt), 1.62 and 2.60 ns (ss_cold), 0.91 and 1.26 ns (ff_hot) | extracted, ramp runs of the sign-off |
 | ph_b rise to ph_l rise | 22.8 ns (tt) | same ramp run |
+| reset asserted 10 ns into every slot at both rates, with and without the bypass (21 resets): phase glitches beyond 10 % of vdd, and the largest move of a phase that stays put | none; 61 mV (tt), 57 mV (ss_cold), 63 mV (ff_hot), all on ph_a as byp falls | extracted, `signoff sim signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot` |
+| byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.55 ns and 38 mV (tt), 0.96 ns and 31 mV (ss_cold), 0.47 ns and 49 mV (ff_hot) | same run |
 | vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off |
 | gain from vin to the latch input (2 alpha A beta) at 125 C | 4.43 (tt), 4.64 (ss_cold), 4.17 (ff_hot) | extracted, noise runs of the sign-off; 6.26, 6.25 and 6.02 on the schematic (`--schematic`) |
 | raw threshold error with auto-zero off | not yet measured on the controller's phases and extracted slices | for the datasheet |
