@@ -124,3 +124,24 @@ Timer's own loop cuts
   failed on an unconstrained endpoint. Its cuts follow the netlist's order and
   differ between the synthesised and the routed netlists. The SDC now names its
   cuts on the routed netlist, and the figures fail when it cuts anywhere else.
+  The reset gates added to the phase stage moved the cuts to a_gate B, a_hold
+  A1 and o_gate C, and the old SDC left ph_a untimed again. With the new cuts
+  the ordered chain from ph_o through both delay cells to ph_b was timed as one
+  path (-5.9 ns at the slow corner), so the SDC cuts the two ordered waits as
+  well, and the paths from rst_n to the phases are false paths.
+
+Phase glitches when reset is asserted
+  Asserting rst_n clears upper, middle, half, fast and the bypass register and
+  latch together, and their own clear delays set the order in which the phase
+  decode sees them. A ternary check of the netlist over every reachable state
+  found that ph_l, ph_e, ph_g and byp could pulse on the way. In slot 2 at
+  20 MS/s, for one, ph_g dropped when fast or half cleared before middle was set.
+  The testbench without gate delays saw ph_e change twice after a reset in
+  slot 1. On transistors ph_g dipped by 77 mV at tt, 89 mV at ss_cold and 74 mV
+  at ff_hot there, below the 10 % of vdd that the reset_assert bench counts as a
+  glitch. The last gates of these four phases now take rst_n, or its inverse
+  from one inverter, as an input of their own, so they reach their reset levels
+  one gate after rst_n falls and before any register clears. ph_b, ph_a and ph_o
+  already moved one way only. The dip of ph_g fell to 25, 26 and 24 mV. ph_l's
+  gate is a double-strength three-input NOR, so that its rising edge did not
+  slow (1.9 ns from 10 to 90 % at the slices at tt, against 2.5 ns before).

@@ -25,13 +25,23 @@ set_load 0.050 [get_ports {ph_e ph_l byp}]
 # The non-overlap loop (ph_o, ph_a, ph_b and back through the delay cells) and the hold of
 # ph_a are ordered by gate delays, which the transistor benches check. The timer cuts each
 # loop at an arc of its own choosing, which follows the netlist's order. These are its cuts
-# on the routed netlist, named so that the flow's STA stops when it cuts anywhere else. The
-# edges of ph_a and the rise of ph_b are then left to the benches, while ph_o and the fall
-# of ph_b stay timed from the registers.
-# ph_a through its hold gate, which waits for upper or the delayed ph_o
-set_disable_timing -from A -to Y [get_cells phases.a_gate]
-# ph_b through its wait for the delayed ph_a
+# on the routed netlist, named so that the flow's STA stops when it cuts anywhere else.
+# ph_a's wait for ph_b
+set_disable_timing -from B -to Y [get_cells phases.a_gate]
+# ph_a's hold on itself
+set_disable_timing -from A1 -to Y [get_cells phases.a_hold]
+# ph_o's wait for the delayed ph_b
+set_disable_timing -from C -to Y [get_cells phases.o_gate]
+
+# The waits of ph_a for the delayed ph_o and of ph_b for the delayed ph_a are the order
+# itself and are left to the benches too. Each phase is then timed from the registers
+# through its decode alone.
+set_disable_timing -from A2 -to Y [get_cells phases.a_hold]
 set_disable_timing -from A -to Y [get_cells phases.b_gate]
+
+# rst_n forces ph_l, ph_e, ph_g and byp in their last gates, which is asynchronous. Its
+# release reaches the phases through the registers, whose recovery and removal are timed.
+set_false_path -from [get_ports rst_n] -to $phases
 
 # The bypass latch and switch are timed as they are. The latch closes on the falling edge
 # that launches a new bypass sample, and its hold check is what keeps that sample out

@@ -45,13 +45,20 @@ seeds. Rows not met yet stand in `signoff/pending` with their reason.
 | power: supply and references at 10 MS/s | 500 uW | 242 uW | tt only | `signoff sim signoff/azflash.toml power` |
 | threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | missed: 4.03 mV (ss_cold, seed 7), 1 seed of 8 over | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
 | model_agreement, dnl (stretch) | 1 mV, 0.25 LSB | pending: no model yet | | |
+| logic_bench: failed checks of the self-checking testbench, RTL and netlist | 0 | 0 | no corners | `signoff sim signoff/azflash.toml logic --corner tt` |
+| logic_reset: output bits unknown after reset, 24 rounds from random register states, RTL and netlist | 0 | 0 | no corners | same run |
 | route, setup_slack, hold_slack: the controller through the stock flow, worst of the slow and fast corners with 5 % derate | 0, 0 ns, 0 ns | 0, 2.40 ns, 0.12 ns | tt only (one flow run) | `signoff sim signoff/azflash.toml flow --corner tt` |
-| logic_bench, logic_reset | 0, 0 | pending: not wired into sign-off yet | | |
 | centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | tt only | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
 | startup (project row): error of the first valid code after power-up | 0 | 0 | tt only | `signoff sim signoff/azflash.toml startup` |
 | settled_input (project row): wrong codes after conversions at 0 V and vdd, 3 runs | 0 | 0 | tt only | `signoff sim signoff/azflash.toml step` |
 | slice threshold (slice alone, middle tap), 8 seeds | 4 mV | 2.91 mV (seed 8) | 2.91 mV (tt, seed 8) | `signoff sim signoff/slice.toml slice --corner tt` |
 | latchup_ties, wide_spacing (the project's own LU.b and wide-line counts) | 0, 0 | 0, 0 | | `signoff sim signoff/slice.toml rules` |
+
+The reset gates added to the controller since then moved the threshold row at tt
+to 3.47 mV (seed 8), one step of the search above the 3.28 mV of that run, with
+each threshold within one step of where it was (`signoff sim
+signoff/azflash.toml thresholds --corner tt`, before and after). ss_cold and
+ff_hot were not run again.
 
 In that run the whole of `.ci/run` took 53 minutes on 8 cores, its sign-off
 375.5 CPU-minutes (355.0 for the converter, 20.4 for the slice), and its longest
@@ -66,10 +73,12 @@ Other figures:
 | thresholds without mismatch, t1 to t7 | -0.66 to -1.03 mV (tt), -0.28 to -0.84 mV (ss_cold), -0.84 to -1.22 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` |
 | ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 1.08 and 1.69 ns (tt), 1.62 and 2.60 ns (ss_cold), 0.91 and 1.26 ns (ff_hot) | extracted, ramp runs of the sign-off |
 | ph_b rise to ph_l rise | 22.8 ns (tt) | same ramp run |
+| reset asserted 10 ns into every slot at both rates, with and without the bypass (21 resets): phase glitches beyond 10 % of vdd, and the largest move of a phase that stays put | none; 61 mV (tt), 57 mV (ss_cold), 63 mV (ff_hot), all on ph_a as byp falls | extracted, `signoff sim signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot` |
+| byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.55 ns and 38 mV (tt), 0.96 ns and 31 mV (ss_cold), 0.47 ns and 49 mV (ff_hot) | same run |
 | vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off |
 | gain from vin to the latch input (2 alpha A beta) at 125 C | 4.43 (tt), 4.64 (ss_cold), 4.17 (ff_hot) | extracted, noise runs of the sign-off; 6.26, 6.25 and 6.02 on the schematic (`--schematic`) |
 | raw threshold error with auto-zero off | not yet measured on the controller's phases and extracted slices | for the datasheet |
-| controller | 77 cells, 10 flip-flops, 1 latch, 698 MOSFETs | `make ctrl-count` |
+| controller | 79 cells, 10 flip-flops, 1 latch, 712 MOSFETs | `make ctrl-count` |
 
 ### The drawn slice
 
@@ -100,12 +109,14 @@ Run the tests:
 make test
 ```
 
-The tests run the controller's self-checking testbench in Icarus Verilog, on the
-RTL and on the synthesised netlist, and check the measurement code of the
-benches against known answers: the SPICE writer of the controller, the code
-counting of the ramp, the ngspice includes that search the thresholds and sum
-the noise, the reading of the controller's route report and STA logs, and the
-model's thresholds, bubble correction and linearity.
+The tests run the controller's self-checking testbench and its reset test in
+Icarus Verilog, on the RTL and on the synthesised netlist, look for glitches of the
+netlist's phases on every clock edge and on reset, and check the measurement code
+of the benches against known answers: the SPICE writer of the controller, the
+logic bench, the code counting of the ramp, the reset glitch count, the ngspice
+includes that search the thresholds and sum the noise, the reading of the
+controller's route report and STA logs, and the model's thresholds, bubble
+correction and linearity.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (with its Python
@@ -136,8 +147,7 @@ list.
 
 The controller works in half-cycle slots of 12.5 ns and uses both clock edges.
 Slot 0 starts at a rising edge. At the end of auto-zero ph_o falls first, then
-ph_a, then ph_b rises, each by a gate delay. The code is registered on the rising
-edge that starts slot 4 (slot 2 at 20 MS/s).
+ph_a, then ph_b rises, each by a gate delay.
 
 | Phase | High means | 10 MS/s slots | 20 MS/s slots |
 |---|---|---|---|
@@ -148,12 +158,42 @@ edge that starts slot 4 (slot 2 at 20 MS/s).
 | ph_o | storage plates held at vcm | 3 to 7 | 2 to 3 |
 | ph_a | plates at auto-zero position | 4 to 7 | 2 to 3 |
 
-Reset holds the auto-zero state of slot 4. az_en is sampled at the start of
-auto-zero at 10 MS/s, and at the falling edge into slot 1 at 20 MS/s, where a
-latch holds it until auto-zero starts. rate is sampled at the rising edge that
-ends auto-zero, since the two rates' auto-zero phases end on edges of different
-parity, so a new rate takes effect from the compare phase that follows a whole
-auto-zero. Neither mode can change a decision in progress.
+A Gray counter of three bits {upper, middle, half} names the slots, so that one
+bit changes at each edge. upper and middle change on rising edges, half on
+falling edges.
+
+| Slot | 10 MS/s state | 20 MS/s state |
+|---|---|---|
+| 0 | 000 | 000 |
+| 1 | 001 | 001 |
+| 2 | 011 | 101 |
+| 3 | 010 | 100 |
+| 4 | 110 | |
+| 5 | 111 | |
+| 6 | 101 | |
+| 7 | 100 | |
+
+The code is registered on the rising edge that starts slot 4 (slot 2 at
+20 MS/s). Before the count, each thermometer level is replaced by the majority
+of itself and its two neighbours, with a 1 below therm[0] and a 0 above
+therm[6]. The code is the number of the highest level left at 1. An ideal
+thermometer of k ones gives k, a hole below the crossing is filled (0000101
+gives 2), and a lone 1 just above the crossing counts as one more level
+(0010111 gives 4).
+
+az_en is sampled at the start of auto-zero at 10 MS/s, and at the falling edge
+into slot 1 at 20 MS/s, where a latch holds it until auto-zero starts. rate is
+sampled at the rising edge that ends auto-zero, since the two rates' auto-zero
+phases end on edges of different parity, so a new rate takes effect from the
+compare phase that follows a whole auto-zero. Neither mode can change a decision
+in progress.
+
+Reset holds the auto-zero state of slot 4. Asserting rst_n clears several state
+bits at once, in an order set by the delays of the flip-flops. The gates that
+drive ph_l, ph_e, ph_g and byp therefore take their reset levels from rst_n
+directly, one gate delay after it falls and before any register clears, while
+ph_b, ph_a and ph_o only move towards their reset levels. A reset asserted
+anywhere in a conversion changes each phase at most once.
 
 ### Input slew condition
 
@@ -257,10 +297,14 @@ ph_b and back through the delay cells) and the hold of ph_a are ordered by gate
 delays, which the transistor benches check (see the spacing of the phase edges
 under Results). OpenSTA cuts every loop itself, at an arc that follows the
 netlist's order, and it ignores `set_disable_timing` while it looks for loops. On
-the routed netlist it cuts `phases.a_gate` A to Y and `phases.b_gate` A to Y, so
-the SDC names exactly these two arcs, and the figures stop with an error when the
-timer cuts anywhere else. ph_o and the fall of ph_b stay timed from the
-registers, while the edges of ph_a and the rise of ph_b are left to the benches.
+the routed netlist it cuts `phases.a_gate` B to Y, `phases.a_hold` A1 to Y and
+`phases.o_gate` C to Y, so the SDC names these three arcs, and the figures stop
+with an error when the timer cuts anywhere else. The SDC also cuts the waits of
+ph_a for the delayed ph_o and of ph_b for the delayed ph_a, which are the order
+itself. Each phase is then timed from the registers through its decode alone,
+and the order at the end of auto-zero is left to the benches. rst_n forces
+ph_l, ph_e, ph_g and byp directly, so the paths from rst_n to the phases are false
+paths, while its release is timed at the registers by recovery and removal.
 The bypass latch and switch need no exception. The latch closes on the falling
 edge that launches a new bypass sample, and its hold check (0.15 ns at the fast
 corner) is what keeps that sample out until auto-zero starts. The switch's select
