@@ -16,5 +16,23 @@ let supply_uw = supply_w * 1e6
 let reference_uw = reference_w * 1e6
 let total_uw = supply_uw + reference_uw
 print supply_uw reference_uw total_uw
+
+* source currents, sourced into the converter
+meas tran vdd_a avg i(vdd) from=155n to=955n
+meas tran vrefp_a avg i(vrp) from=155n to=955n
+meas tran vrefn_a avg i(vrn) from=155n to=955n
+let vdd_ua = -vdd_a * 1e6
+let vrefp_ua = -vrefp_a * 1e6
+let vrefn_ua = -vrefn_a * 1e6
+print vdd_ua vrefp_ua vrefn_ua
+
+* supply split, same eight conversions
+let first = 155n
+let conversions = 8
+let period = 100n
+.include power_split.inc
+let switching_uw = supply_uw - quiet_uw
+let slices_switching_uw = switching_uw - logic_uw
+print quiet_uw switching_uw logic_uw slices_switching_uw
 .endc
 .end

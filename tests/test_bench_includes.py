@@ -176,3 +176,44 @@ def test_noise_sum_without_gain_fails(tmp_path):
     figures, log = run(path)
     assert "input_mv" not in figures
     assert re.search(r"(?i)error", log)
+
+
+def power_split(tmp_path, quiet_ua, logic_fc, slice_fc, control=None):
+    # supply current: quiet_ua throughout, a 2 ns triangle of logic_fc after the
+    # falling clock edges into slots 1, 5 and 7, and of slice_fc after the other edges
+    points = [(0.0, quiet_ua)]
+    for conversion in range(10):
+        for slot in range(8):
+            edge = 55e-9 + conversion * 100e-9 + slot * 12.5e-9
+            charge = logic_fc if slot in (1, 5, 7) else slice_fc
+            peak = quiet_ua + charge * 1e-15 / 1e-9 * 1e6
+            points += [(edge + 0.5e-9, quiet_ua), (edge + 1.5e-9, peak), (edge + 2.5e-9, quiet_ua)]
+    pwl = " ".join(f"{time:.4e} {current}u" for time, current in points)
+    control = control or ("let supply_p = -v(vdd) * i(vdd)\nlet first = 155n\nlet conversions = 8\n"
+                          f"let period = 100n\n.include {BENCH}/power_split.inc\nprint quiet_uw logic_uw")
+    path = tmp_path / "split.sp"
+    path.write_text(f"* power split test\nvdd vdd 0 1.2\nisup vdd 0 pwl({pwl})\n.control\n"
+                    f"save v(vdd) i(vdd)\ntran 0.05n 960n 0 0.2n\n{control}\n.endc\n.end\n")
+    return run(path)
+
+
+@pytest.mark.parametrize("quiet_ua, logic_fc, slice_fc", [(200, 50, 500), (150, 120, 40)])
+def test_power_split_known_answer(tmp_path, quiet_ua, logic_fc, slice_fc):
+    figures, log = power_split(tmp_path, quiet_ua, logic_fc, slice_fc)
+    assert figures["quiet_uw"] == pytest.approx(1.2 * quiet_ua, rel=1e-3), log
+    # eight edges a conversion, 100 ns a conversion
+    assert figures["logic_uw"] == pytest.approx(8 * 1.2 * logic_fc * 1e-15 / 100e-9 * 1e6, rel=0.02), log
+
+
+def test_power_split_first_case_by_hand(tmp_path):
+    # 240 uW quiet; 50 fC at 1.2 V is 60 fJ, eight a conversion at 10 MS/s is 4.8 uW
+    figures, log = power_split(tmp_path, 200, 50, 500)
+    assert figures["quiet_uw"] == pytest.approx(240, abs=0.3), log
+    assert figures["logic_uw"] == pytest.approx(4.8, abs=0.1), log
+
+
+def test_power_split_without_supply_fails(tmp_path):
+    control = f"let first = 155n\nlet conversions = 8\nlet period = 100n\n.include {BENCH}/power_split.inc\nprint quiet_uw logic_uw"
+    figures, log = power_split(tmp_path, 200, 50, 500, control=control)
+    assert "logic_uw" not in figures
+    assert re.search(r"(?i)error", log)
