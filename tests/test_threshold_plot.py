@@ -113,6 +113,13 @@ def test_other_bench_and_corner_order(tmp_path):
     assert "ss_cold" not in text
 
 
+def test_unwanted_corner_not_read(tmp_path):
+    # a run still going at ss_cold has no figures yet
+    root = write_runs(tmp_path, {"tt_sample_1": TT1, "ss_cold_sample_1": PREAMBLE})
+    assert "tt 1 +0.28" in output(root, "--corners", "tt")
+    assert_fails(run(root), "no t1_mv")
+
+
 def test_samples_in_numeric_order(tmp_path):
     root = write_runs(tmp_path, {"tt_sample_10": TT1, "tt_sample_9": TT2})
     text = output(root)

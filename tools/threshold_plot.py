@@ -67,7 +67,8 @@ def read_log(path, bench):
     return errors
 
 
-def read_runs(root, bench):
+def read_runs(root, bench, wanted=None):
+    # only the wanted corners' logs are read, so a run still going elsewhere does not stop us
     folder = Path(root) / "spec" / bench
     if not folder.is_dir():
         raise RunError(f"no folder {folder}: run the {bench} bench with signoff first")
@@ -78,10 +79,12 @@ def read_runs(root, bench):
         match = FOLDER.match(place.name)
         if not match:
             raise RunError(f"{place}: not a corner or corner_sample_N folder")
+        if wanted and match["corner"] not in wanted:
+            continue
         sample = int(match["sample"]) if match["sample"] else 0
         runs.append(Run(match["corner"], sample, read_log(place / "run.log", bench)))
     if not runs:
-        raise RunError(f"{folder} holds no run")
+        raise RunError(f"{folder} holds no run" + (f" at {', '.join(wanted)}" if wanted else ""))
     return runs
 
 
@@ -172,12 +175,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        runs = read_runs(options.runs, options.bench)
-        corners = corner_order(runs, options.corners.split(",") if options.corners else None)
+        wanted = options.corners.split(",") if options.corners else None
+        runs = read_runs(options.runs, options.bench, wanted)
+        corners = corner_order(runs, wanted)
     except RunError as error:
         print(f"threshold_plot: {error}", file=sys.stderr)
         return 1
-    runs = [run for run in runs if run.corner in corners]
     print(table(runs, corners))
     if options.png:
         plot(runs, corners, options.png, options.title, options.limit)
