@@ -351,7 +351,7 @@ decision with a conversion at the far end of the window, t1 to t4 at 0.632 V and
 t5 to t7 at 0.568 V. We ran it at 10 MS/s at the slow corner, ss_cold, with the
 controller's rate low.
 
-The times follow the controller's 10 MS/s slots (azflash, Timing). The rig
+The times follow the controller's 10 MS/s slots (azflash datasheet, Timing). The rig
 releases the controller into slot 4, slot 0 starts at 30.5 ns, and the first
 decision latches at the start of slot 2, 55.5 ns. Auto-zero then runs from slot
 3 at 68 ns to the next slot 0 at 130.5 ns, and the second decision latches at

@@ -102,14 +102,14 @@ Second review
        controller already flags codes valid.
      - serious
      - rst_n must stay low for at least 2 us after vdd, the references and ibias
-       are valid (README, Ports).
+       are valid (azflash datasheet, Ports).
      - Row ``startup`` of the project's configuration: a transistor run from 0 V
        that checks the first valid code.
    * - S3
      - The 20 MS/s slots were undefined, so the thresholds_fast bench could use
        phases that the controller cannot make.
      - minor
-     - The controller's 20 MS/s slot table is in the README (Timing), and the
+     - The controller's 20 MS/s slot table is in the datasheet (Timing), and the
        thresholds_fast bench uses those slots and the controller's gaps between
        ph_o, ph_a and ph_b.
      - The RTL testbench checks the 20 MS/s slot table; thresholds_fast follows
@@ -170,9 +170,11 @@ otherwise.
        decides on the mean of vin at ph_g falling and at the latch, so half of
        the input step showed up as an offset on the gates. Nothing in the
        circuit was changed.
-     - The raw error with auto-zero off comes from the thresholds bench with
-       ``--at azen=0`` at the threshold row's seeds, on the controller's
-       phases. The datasheet will print it.
+     - The raw bench searches the thresholds with az_en low on the
+       controller's phases, at the threshold row's seeds and corners (``make
+       raw``). Its worst raw error was 7.78 mV at tt, 6.84 mV at ss_cold and
+       8.72 mV at ff_hot, against 3.47 mV after auto-zero (datasheet, Raw
+       threshold error).
    * - D4
      - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
        tt and ff_hot. The input plate still follows vin until ph_o falls, so a
@@ -184,7 +186,7 @@ otherwise.
        120 mV rising and 40 mV falling at tt, 80 and 40 mV at ss_cold, 160 and
        80 mV at ff_hot (``signoff sim signoff/azflash.toml az_slew --corner
        tt,ss_cold,ff_hot``). No cheap change of circuit or timing was found, so
-       the README states 40 mV as the input slew condition.
+       the datasheet states 40 mV as the input slew condition.
      - Row ``settled_input`` (step bench): conversions at 0 V and at vdd, then
        at the centres of codes 3 and 4 with a settled input, give no wrong
        code.

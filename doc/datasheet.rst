@@ -1,0 +1,372 @@
+azflash datasheet
+=================
+
+azflash is a 3-bit window flash ADC for the digital buck controller, on IHP
+SG13G2 sg13_lv devices. It compares the divided buck output ``vin`` with seven
+thresholds from 0.576 to 0.624 V in 8 mV steps, the taps of an rppd ladder
+between ``vrefn`` (0.568 V) and ``vrefp`` (0.632 V), and converts at 10 MS/s
+from a 40 MHz clock (20 MS/s with ``rate`` high). ``code`` is the number of
+thresholds below ``vin``, so an input under 0.576 V gives 0 and one above
+0.624 V gives 7. Each comparator slice cancels its own offset by output offset
+storage in every conversion, which puts every threshold within 4 mV of its
+ideal value without trim. With ``az_en`` low the slices skip the cancellation,
+which we only use to measure the raw threshold error.
+
+Figures marked TBD have not been measured yet. Every figure names the netlist
+it comes from (the extracted slice, a schematic or the model) and the run that
+made it, listed under Runs at the end.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one domain for analog and logic
+   * - vin
+     - in
+     - divided buck output, window 0.568 to 0.632 V, tolerates 0 V to vdd;
+       source at most 1 kOhm; see the input slew condition below
+   * - vrefp, vrefn
+     - in
+     - ladder ends, 0.632 and 0.568 V, from a source of at most 100 Ohm
+   * - ibias
+     - in
+     - 10 uA reference current into the pin
+   * - clk
+     - in
+     - 40 MHz, 50 % duty
+   * - rst_n
+     - in
+     - asynchronous reset, active low; must stay low for at least 2 us after
+       vdd, the references and ibias are valid, while vcm charges
+   * - az_en
+     - in
+     - 1: auto-zero every conversion; 0: bypass, for the raw threshold error
+   * - rate
+     - in
+     - 0: 10 MS/s; 1: 20 MS/s
+   * - code[2:0]
+     - out
+     - number of thresholds below vin, bubble-corrected, registered
+   * - valid
+     - out
+     - one clock cycle high per new code; low until one whole auto-zero has
+       run after reset
+   * - therm[6:0]
+     - out
+     - SR latch outputs of the slices, for test
+
+Timing
+------
+
+The controller works in half-cycle slots of 12.5 ns and uses both clock edges.
+Slot 0 starts at a rising edge. At the end of auto-zero ph_o falls first, then
+ph_a, then ph_b rises, each by a gate delay. The code is registered on the
+rising edge that starts slot 4 (slot 2 at 20 MS/s), and valid rises with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - High means
+     - 10 MS/s slots
+     - 20 MS/s slots
+   * - ph_b
+     - plates at compare position
+     - 0 to 2
+     - 0 to 1
+   * - ph_l
+     - StrongARM evaluates
+     - 2
+     - 1
+   * - ph_e
+     - preamp outputs equalised
+     - 3
+     - 2
+   * - ph_g
+     - gates shorted to vcm
+     - 3 to 5
+     - 2
+   * - ph_o
+     - storage plates held at vcm
+     - 3 to 7
+     - 2 to 3
+   * - ph_a
+     - plates at auto-zero position
+     - 4 to 7
+     - 2 to 3
+
+A Gray counter of three bits {upper, middle, half} names the slots, so that one
+bit changes at each edge. upper and middle change on rising edges, half on
+falling edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slot
+     - 10 MS/s state
+     - 20 MS/s state
+   * - 0
+     - 000
+     - 000
+   * - 1
+     - 001
+     - 001
+   * - 2
+     - 011
+     - 101
+   * - 3
+     - 010
+     - 100
+   * - 4
+     - 110
+     -
+   * - 5
+     - 111
+     -
+   * - 6
+     - 101
+     -
+   * - 7
+     - 100
+     -
+
+Before the count, each thermometer level is replaced by the majority of itself
+and its two neighbours, with a 1 below therm[0] and a 0 above therm[6]. The code
+is the number of the highest level left at 1. An ideal thermometer of k ones
+gives k, a hole below the crossing is filled (0000101 gives 2), and a lone 1 just
+above the crossing counts as one more level (0010111 gives 4).
+
+Reset holds the auto-zero state of slot 4. Asserting rst_n clears several state
+bits at once, in an order set by the delays of the flip-flops. The gates that
+drive ph_l, ph_e, ph_g and byp therefore take their reset levels from rst_n
+directly, one gate delay after it falls and before any register clears, while
+ph_b, ph_a and ph_o only move towards their reset levels. A reset asserted
+anywhere in a conversion changes each phase at most once.
+
+az_en is sampled at the start of
+auto-zero at 10 MS/s, and at the falling edge into slot 1 at 20 MS/s, where a
+latch holds it until auto-zero starts. rate is sampled at the rising edge that
+ends auto-zero, since the two rates' auto-zero phases end on edges of different
+parity, so a new rate takes effect from the compare phase that follows a whole
+auto-zero. Neither mode can change a decision in progress. Note that the
+conversion that reset releases is always auto-zeroed, whatever az_en says. It
+is never flagged valid, so every valid code follows az_en.
+
+Sampling instant
+~~~~~~~~~~~~~~~~
+
+A slice uses vin twice in each conversion. Its input plate follows vin until
+ph_o falls at the end of auto-zero, and the latch decides on the change of vin
+from then until ph_l rises. Because the plates are cross-switched, the decision
+is on the mean of vin at those two instants. For an input that moves slowly
+against a conversion, the effective sampling instant is therefore halfway
+between ph_o falling and ph_l rising. With az_en low the gates are released
+when ph_g falls instead, and the mean is taken between ph_g falling and the
+latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Decision on the mean of vin at
+     - Effective instant before the latch
+     - Effective instant before valid rises
+   * - 10 MS/s
+     - ph_o falling (slot 0) and ph_l rising (slot 2)
+     - 12.5 ns
+     - 37.5 ns
+   * - 20 MS/s
+     - ph_o falling (slot 0) and ph_l rising (slot 1)
+     - 6.25 ns
+     - 18.75 ns
+   * - 10 MS/s, az_en low
+     - ph_g falling (slot 6) and ph_l rising (slot 2 of the next conversion)
+     - 25 ns
+     - 50 ns
+
+The ramp bench reads each code against vin 37.5 ns before valid rises. The
+20 MS/s row follows from the slot table and has not been checked on a ramp.
+
+Input slew condition
+~~~~~~~~~~~~~~~~~~~~
+
+Since the input plate follows vin through auto-zero, a large change of vin
+between ph_g falling and ph_o falling (the last 25 ns of auto-zero at 10 MS/s)
+drives the preamp out of its linear range while the storage capacitors are
+charged, and that conversion's code is lost. The code is kept right when vin
+changes by at most 40 mV (5 LSB) in that interval, which is a slew of 1.6 V/us
+at the input. The next conversion whose auto-zero sees a settled input is right
+again, which the ``settled_input`` row checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest rise kept
+     - Largest fall kept
+   * - tt
+     - 120 mV
+     - 40 mV
+   * - ss_cold
+     - 80 mV
+     - 40 mV
+   * - ff_hot
+     - 160 mV
+     - 80 mV
+
+The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
+falls, landing half an LSB above or below each tap, on the extracted slices
+(run az_slew).
+
+Performance
+-----------
+
+The table holds every row of the specification, the project's own rows and
+the rows of the slice alone. Each figure is the worst over the row's seeds at
+that corner. A dash means that the row does not run at that corner. The
+thresholds, drift, supply, noise, ramp and power rows run the drawn and
+extracted slice (capacitance only) in all seven places, with the ladder, the
+bias and the controller's kit cells as schematics.
+
+@PERFORMANCE@
+
+Threshold error
+~~~~~~~~~~~~~~~
+
+.. image:: threshold_error.png
+   :alt: threshold minus ideal of each slice at each corner, eight seeds
+
+@THRESHOLDS@
+
+Raw threshold error
+~~~~~~~~~~~~~~~~~~~
+
+@RAW@
+
+Transfer
+~~~~~~~~
+
+The whole converter converted a ramp that rises by half an LSB a conversion,
+landing 0.18 mV under every code centre and every threshold, at tt without
+mismatch (run ramp). Every code appears, in order, and every threshold lies
+between the last input that gave the lower code and the first that gave the
+higher one. Each of the seven sits just below that first input, as the
+thresholds of the threshold bench without mismatch (0.66 to 1.03 mV below their
+ideal values at tt) predict.
+
+.. image:: transfer.png
+   :alt: code against vin at the decision, with the ideal transfer
+
+
+Power
+-----
+
+The converter takes 241.8 uW at tt, 1.2 V and 10 MS/s (run power), well
+within the specification's 500 uW. Nearly all of it is drawn from vdd
+(201.4 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
+2.05 uA into vrefn. The clock buffer of the bench and the logic that reads the
+outputs are on a supply of their own and are not counted.
+
+The slices, the bias and the controller share vdd inside the converter, so the
+bench splits the supply in time. In the last 4 ns of slots 5 to 7 nothing
+switches, and the supply there is the static draw of the tails and the bias.
+The falling clock edges into slots 1, 5 and 7 move no phase, so their energy
+above the static draw is the controller's alone. We take its other five edges
+in a conversion as costing the same, which makes the logic figure an estimate.
+What is left is the switching of the slices: the StrongARM and SR latches, the
+switch drivers, and the controller driving the phase lines. The tail and bias
+currents come from the operating point of the same deck (run power_op), and
+their sum, 178.8 uW, agrees with the static draw that the bench measures in
+the transient, 178.9 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Part
+     - Power (uW)
+     - Basis
+   * - tails
+     - 140.2
+     - 7 x 16.7 uA at 1.2 V, operating point
+   * - bias
+     - 38.6
+     - ibias 10.0 uA, mirror 11.1 uA and vcm replica 11.0 uA, operating point
+   * - logic
+     - 18.1
+     - estimate, eight edges a conversion at the energy of the three that move
+       no phase
+   * - latches, switch drivers and phase lines
+     - 44.7
+     - supply less the static draw and the logic
+   * - ladder
+     - 0.1
+     - vrefp and vrefn
+   * - total
+     - 241.8
+     - the ``power`` row; the parts add up to 241.7 uW, since the tails and
+       the bias come from the operating point
+
+Each tail carries 16.7 uA where the design asked for 20 uA, because the kit's
+model does not scale the current of the drawn 4 um fingers with their width
+(Design failures, Tail current of the drawn slice). The estimate of the plan
+was 290 uW.
+
+
+Area
+----
+
+Only the slice is drawn. Its layout is 33.74 x 79.78 um (2,692 um2), with its
+MIM capacitors above the devices. The other blocks have no layout yet, so the
+area of the converter below is an estimate. We take seven slices side by side
+(236 um wide), the controller's kit cells at 70 % utilisation, and a footprint
+for the ladder and the bias from their largest parts. The wiring between the
+blocks gets a channel along the slices for the ten lines that cross them and the
+fourteen tap and output lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Block
+     - Area (um2)
+     - Basis
+   * - seven slices
+     - 18,844
+     - 7 x 2,692 um2, the drawn slice (Magic, ``layout/azflash_slice.tcl``)
+   * - controller
+     - 1,600
+     - 1,114 um2 of kit cells (77 cells, Yosys ``stat`` against the typical
+       Liberty), at 70 % utilisation; not placed yet
+   * - ladder
+     - 1,900
+     - ten rppd of 2 x 30.5 um at a 4 um pitch with their heads, about
+       40 x 35 um, plus 3 um on each side for a substrate ring
+   * - bias
+     - 1,900
+     - the two 25 x 27 um MIM decoupling capacitors of vcm side by side, with
+       the bias devices below them, plus 3 um on each side for a substrate ring
+   * - wiring between blocks
+     - 2,800
+     - about 24 lines at a 0.5 um pitch along the 236 um row of slices
+   * - converter
+     - about 27,000 (0.027 mm2)
+     - sum of the above
+
+.. image:: slice_layout.png
+   :alt: layout of one slice
+   :width: 240
+
+
+Runs
+----
+
+@RUNS@

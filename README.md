@@ -127,94 +127,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Items still
 open stand in `signoff/pending`, each with its reason, and `.ci/run` prints that
 list.
 
-## Ports
+## Ports and timing
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V, one domain for analog and logic |
-| vin | in | divided buck output, window 0.568 to 0.632 V, tolerates 0 V to vdd; source at most 1 kOhm; see the input slew condition below |
-| vrefp, vrefn | in | ladder ends, 0.632 and 0.568 V, from a source of at most 100 Ohm |
-| ibias | in | 10 uA reference current into the pin |
-| clk | in | 40 MHz, 50 % duty |
-| rst_n | in | asynchronous reset, active low; must stay low for at least 2 us after vdd, the references and ibias are valid, while vcm charges |
-| az_en | in | 1: auto-zero every conversion; 0: bypass, for the raw threshold error |
-| rate | in | 0: 10 MS/s; 1: 20 MS/s |
-| code[2:0] | out | number of thresholds below vin, bubble-corrected, registered |
-| valid | out | one clock cycle high per new code; low until one whole auto-zero has run after reset |
-| therm[6:0] | out | SR latch outputs of the slices, for test |
-
-## Timing
-
-The controller works in half-cycle slots of 12.5 ns and uses both clock edges.
-Slot 0 starts at a rising edge. At the end of auto-zero ph_o falls first, then
-ph_a, then ph_b rises, each by a gate delay.
-
-| Phase | High means | 10 MS/s slots | 20 MS/s slots |
-|---|---|---|---|
-| ph_b | plates at compare position | 0 to 2 | 0 to 1 |
-| ph_l | StrongARM evaluates | 2 | 1 |
-| ph_e | preamp outputs equalised | 3 | 2 |
-| ph_g | gates shorted to vcm | 3 to 5 | 2 |
-| ph_o | storage plates held at vcm | 3 to 7 | 2 to 3 |
-| ph_a | plates at auto-zero position | 4 to 7 | 2 to 3 |
-
-A Gray counter of three bits {upper, middle, half} names the slots, so that one
-bit changes at each edge. upper and middle change on rising edges, half on
-falling edges.
-
-| Slot | 10 MS/s state | 20 MS/s state |
-|---|---|---|
-| 0 | 000 | 000 |
-| 1 | 001 | 001 |
-| 2 | 011 | 101 |
-| 3 | 010 | 100 |
-| 4 | 110 | |
-| 5 | 111 | |
-| 6 | 101 | |
-| 7 | 100 | |
-
-The code is registered on the rising edge that starts slot 4 (slot 2 at
-20 MS/s). Before the count, each thermometer level is replaced by the majority
-of itself and its two neighbours, with a 1 below therm[0] and a 0 above
-therm[6]. The code is the number of the highest level left at 1. An ideal
-thermometer of k ones gives k, a hole below the crossing is filled (0000101
-gives 2), and a lone 1 just above the crossing counts as one more level
-(0010111 gives 4).
-
-az_en is sampled at the start of auto-zero at 10 MS/s, and at the falling edge
-into slot 1 at 20 MS/s, where a latch holds it until auto-zero starts. rate is
-sampled at the rising edge that ends auto-zero, since the two rates' auto-zero
-phases end on edges of different parity, so a new rate takes effect from the
-compare phase that follows a whole auto-zero. Neither mode can change a decision
-in progress.
-
-Reset holds the auto-zero state of slot 4. Asserting rst_n clears several state
-bits at once, in an order set by the delays of the flip-flops. The gates that
-drive ph_l, ph_e, ph_g and byp therefore take their reset levels from rst_n
-directly, one gate delay after it falls and before any register clears, while
-ph_b, ph_a and ph_o only move towards their reset levels. A reset asserted
-anywhere in a conversion changes each phase at most once.
-
-### Input slew condition
-
-Each conversion uses vin twice. The slice's input plate follows vin until ph_o
-falls, at the end of auto-zero, and the latch decides on the change of vin after
-that. A large change of vin between ph_g falling and ph_o falling (the last 25 ns
-of auto-zero at 10 MS/s) drives the preamp out of its linear range while the
-storage capacitors are charged, and that conversion's code is lost. The code is
-kept right when vin changes by at most 40 mV (5 LSB) in that interval. The next
-conversion whose auto-zero sees a settled input is right again, which the
-`settled_input` row checks. 40 mV in 25 ns is a slew of 1.6 V/us at the input.
-
-| Corner | Largest rise kept | Largest fall kept |
-|---|---|---|
-| tt | 120 mV | 40 mV |
-| ss_cold | 80 mV | 40 mV |
-| ff_hot | 160 mV | 80 mV |
-
-The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
-falls, landing half an LSB above or below each tap, on the extracted slices
-(`signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot`).
+The azflash datasheet gives the ports, the phases and their slots, the sampling
+instant, the input slew condition, every row with its figure at each corner,
+the raw threshold error, the area and the power split.
 
 ## Controller layout
 
