@@ -12,9 +12,8 @@ storage in every conversion, which puts every threshold within 4 mV of its
 ideal value without trim. With ``az_en`` low the slices skip the cancellation,
 which we only use to measure the raw threshold error.
 
-Figures marked TBD have not been measured yet. Every figure names the netlist
-it comes from (the extracted slice, a schematic or the model) and the run that
-made it, listed under Runs at the end.
+Every figure names the netlist it comes from (the extracted slice, a schematic
+or the model) and the run that made it, listed under Runs at the end.
 
 Ports
 -----
@@ -236,7 +235,21 @@ thresholds, drift, supply, noise, ramp and power rows run the drawn and
 extracted slice (capacitance only) in all seven places, with the ladder, the
 bias and the controller's kit cells as schematics.
 
-@PERFORMANCE@
+The converter's rows (``signoff/azflash.toml``):
+
+.. include:: datasheet_rows.rst
+
+The slice alone, one extracted slice at the middle tap on the controller's
+phases, with the project's own counts of the kit's LU.b and wide-line spacing
+rules on its layout (``signoff/slice.toml``):
+
+.. include:: slice_rows.rst
+
+Both tables are written by ``make datasheet`` from the sign-off values of the
+clean-clone CI run named under Runs. The rows threshold_20ms and dnl are stretch rows,
+which gate nothing, and both are missed. The transistor rows run on the
+extracted slices even where signoff labels them "met on the schematic", since
+only the ladder, the bias and the controller are schematics there.
 
 Threshold error
 ~~~~~~~~~~~~~~~
@@ -244,19 +257,100 @@ Threshold error
 .. image:: threshold_error.png
    :alt: threshold minus ideal of each slice at each corner, eight seeds
 
-@THRESHOLDS@
+The plot shows each threshold minus its ideal value at the threshold row's
+eight seeds and three corners. The worst are 3.47 mV at tt, 3.28 mV at ss_cold
+and 3.66 mV at ff_hot, each at seed 8, against the specification's 4 mV. Most
+thresholds sit low: without mismatch they are 0.66 to 1.03 mV below their ideal
+values at tt. At 20 MS/s and ss_cold (the stretch row threshold_20ms) the worst
+is 4.41 mV (seed 7), and three of the eight seeds are over 4 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ph_o falling to ph_a falling, in the converter
+     - 1.08 ns
+     - 1.62 ns
+     - 0.91 ns
+   * - ph_a falling to ph_b rising
+     - 1.69 ns
+     - 2.59 ns
+     - 1.26 ns
+   * - gain from vin to the latch input, 2 alpha A beta (model bench, slice 1, seed 1)
+     - 5.15
+     - 6.01
+     - 4.01
+
+The gaps come from the ramp runs, the gain from the model bench's runs.
+
+Model
+~~~~~
+
+The Python model builds each threshold from the slice's figures: the tap's
+error, the gain from vin to the latch input, the residue that auto-zero leaves
+there, and the latch offset, each measured on the threshold bench's own netlist
+at the same seed (the Model document gives the equations and the measurements).
+It agrees with the transistor thresholds of the same bench within
+0.12 mV (tt, seed 3, worst of four seeds), against the row's 1 mV. Its long ramp of 400,000 conversions with
+the measured noise gives the DNL and INL below at the worst run.
+
+.. image:: model_linearity.png
+   :alt: DNL of codes 1 to 6 and INL at the seven thresholds, model, worst run
+
+The worst run is ss_cold seed 2, with a DNL of 0.53 LSB and an INL of 0.34 LSB.
+At tt the worst of the row's two seeds is 0.42 LSB (seed 2) and at ff_hot
+0.30 LSB (seed 2), so the stretch row of 0.25 LSB is missed at every corner. The latch offsets, up to
+16 mV at the latch input or about 3 mV at vin after the gain, set most of it.
 
 Raw threshold error
 ~~~~~~~~~~~~~~~~~~~
 
-@RAW@
+With az_en low the controller turns the bypass on, the storage capacitors are
+shorted across, and the preamp's own offset reaches the latch together with the
+latch offset and the switches' injection. The raw bench searches the seven
+thresholds in that mode on the controller's phases, at the threshold row's
+seeds (1 to 8) and corners, with a window eight times as wide and the same
+0.19 mV resolution.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst raw error
+     - Mean of the 56 errors
+     - Spread (one sigma)
+   * - tt
+     - 7.78 mV (t7, seed 3)
+     - -1.89 mV
+     - 2.04 mV
+   * - ss_cold
+     - 6.84 mV (t7, seed 3)
+     - -1.48 mV
+     - 1.90 mV
+   * - ff_hot
+     - 8.72 mV (t7, seed 3)
+     - -2.59 mV
+     - 2.42 mV
+
+.. image:: raw_threshold_error.png
+   :alt: raw threshold minus ideal of each slice at each corner, eight seeds
+
+These figures come from ``make raw`` (``signoff sim signoff/azflash.toml raw
+--corner tt,ss_cold,ff_hot --samples 8``) at commit f6ae7a6, whose controller
+did not yet have the reset gates of its last gates. At tt those gates moved
+each threshold after auto-zero by at most one search step, 0.19 mV, so the raw
+figures were not run again. The plot was made by ``tools/threshold_plot.py
+build/signoff/raw --bench raw`` from the same runs.
 
 Transfer
 ~~~~~~~~
 
 The whole converter converted a ramp that rises by half an LSB a conversion,
-landing 0.18 mV under every code centre and every threshold, at tt without
-mismatch (run ramp). Every code appears, in order, and every threshold lies
+landing within 0.2 mV of every code centre and every threshold, at tt without
+mismatch (ramp row, CI run). Every code appears, in order, and every threshold lies
 between the last input that gave the lower code and the first that gave the
 higher one. Each of the seven sits just below that first input, as the
 thresholds of the threshold bench without mismatch (0.66 to 1.03 mV below their
@@ -269,9 +363,9 @@ ideal values at tt) predict.
 Power
 -----
 
-The converter takes 241.8 uW at tt, 1.2 V and 10 MS/s (run power), well
+The converter takes 242.2 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
 within the specification's 500 uW. Nearly all of it is drawn from vdd
-(201.4 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
+(201.7 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
 2.05 uA into vrefn. The clock buffer of the bench and the logic that reads the
 outputs are on a supply of their own and are not counted.
 
@@ -283,7 +377,7 @@ above the static draw is the controller's alone. We take its other five edges
 in a conversion as costing the same, which makes the logic figure an estimate.
 What is left is the switching of the slices: the StrongARM and SR latches, the
 switch drivers, and the controller driving the phase lines. The tail and bias
-currents come from the operating point of the same deck (run power_op), and
+currents come from the operating point of the same deck (an operating point of the power deck, run outside the repository), and
 their sum, 178.8 uW, agrees with the static draw that the bench measures in
 the transient, 178.9 uW.
 
@@ -305,30 +399,32 @@ the transient, 178.9 uW.
      - estimate, eight edges a conversion at the energy of the three that move
        no phase
    * - latches, switch drivers and phase lines
-     - 44.7
+     - 45.1
      - supply less the static draw and the logic
    * - ladder
      - 0.1
      - vrefp and vrefn
    * - total
-     - 241.8
-     - the ``power`` row; the parts add up to 241.7 uW, since the tails and
+     - 242.2
+     - the ``power`` row; the parts add up to 242.1 uW, since the tails and
        the bias come from the operating point
 
-Each tail carries 16.7 uA where the design asked for 20 uA, because the kit's
-model does not scale the current of the drawn 4 um fingers with their width
-(Design failures, Tail current of the drawn slice). The estimate of the plan
-was 290 uW.
+Each tail carries 16.7 uA, a mirror ratio of 1.67 where 2 was meant, while the
+schematic slice's single 16 um tail carries 25.9 uA at the same bias. At this
+bias the kit's model gives less current per um of width to the drawn 4 um
+fingers than to a 16 um device (Design failures, Tail current of the drawn
+slice).
 
 
 Area
 ----
 
-Only the slice is drawn. Its layout is 33.74 x 79.78 um (2,692 um2), with its
-MIM capacitors above the devices. The other blocks have no layout yet, so the
-area of the converter below is an estimate. We take seven slices side by side
-(236 um wide), the controller's kit cells at 70 % utilisation, and a footprint
-for the ladder and the bias from their largest parts. The wiring between the
+The slice is drawn and the controller is placed and routed. The slice's layout
+is 33.74 x 79.78 um (2,692 um2), with its MIM capacitors above the devices. The
+ladder and the bias have no layout yet, so the area of the converter below is an
+estimate. We take seven slices side by side (236 um wide), the controller's
+routed core, and a footprint for the ladder and the bias from their largest
+parts. The wiring between the
 blocks gets a channel along the slices for the ten lines that cross them and the
 fourteen tap and output lines.
 
@@ -343,9 +439,11 @@ fourteen tap and output lines.
      - 18,844
      - 7 x 2,692 um2, the drawn slice (Magic, ``layout/azflash_slice.tcl``)
    * - controller
-     - 1,600
-     - 1,114 um2 of kit cells (77 cells, Yosys ``stat`` against the typical
-       Liberty), at 70 % utilisation; not placed yet
+     - 3,745
+     - the core of the controller as the stock flow places and routes it
+       (79 cells, 1,286 um2 of cells at 34 % utilisation, ``bash
+       flow/route.sh``); the flow's own block adds a 17.5 um ring for its
+       power grid, which the converter's grid replaces
    * - ladder
      - 1,900
      - ten rppd of 2 x 30.5 um at a 4 um pitch with their heads, about
@@ -358,7 +456,7 @@ fourteen tap and output lines.
      - 2,800
      - about 24 lines at a 0.5 um pitch along the 236 um row of slices
    * - converter
-     - about 27,000 (0.027 mm2)
+     - about 29,000 (0.029 mm2)
      - sum of the above
 
 .. image:: slice_layout.png
@@ -369,4 +467,30 @@ fourteen tap and output lines.
 Runs
 ----
 
-@RUNS@
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - What it is
+   * - CI
+     - ``.ci/run`` on a clean clone of commit ea8db38 with an empty HOME, which
+       runs ``signoff run`` on both configurations. The performance tables,
+       the threshold, transfer and linearity plots and the figures of the
+       power, model and phase sections come from its run folders
+       (``make datasheet``).
+   * - raw
+     - ``make raw`` at commit f6ae7a6, 24 runs of the raw bench.
+   * - az_slew
+     - ``signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot``
+       on the extracted slices, before the reset gates of the controller.
+   * - reset_assert
+     - ``signoff sim signoff/azflash.toml reset_assert --corner
+       tt,ss_cold,ff_hot`` at commit ed80bb6.
+   * - flow
+     - ``signoff sim signoff/azflash.toml flow --corner tt`` at commit e8f40a3,
+       which ``bash flow/route.sh`` runs; the CI run repeats it.
+   * - model
+     - ``signoff sim signoff/azflash.toml model --corner tt --samples 4`` and
+       ``--corner ss_cold --samples 2``, ``--corner ff_hot --samples 2`` at
+       commit 9e3a8c5, before the reset gates; the CI run repeats them.

@@ -170,11 +170,14 @@ otherwise.
        decides on the mean of vin at ph_g falling and at the latch, so half of
        the input step showed up as an offset on the gates. Nothing in the
        circuit was changed.
-     - The raw bench searches the thresholds with az_en low on the
-       controller's phases, at the threshold row's seeds and corners (``make
-       raw``). Its worst raw error was 7.78 mV at tt, 6.84 mV at ss_cold and
-       8.72 mV at ff_hot, against 3.47 mV after auto-zero (datasheet, Raw
-       threshold error).
+     - The raw bench (no row) searches the thresholds with az_en low at the
+       threshold row's seeds on the controller's phases, in the second
+       conversion after reset. The threshold bench with ``--at azen=0`` does
+       not serve, since it decides in the conversion that reset releases,
+       which is always auto-zeroed: without mismatch at tt it gave -0.66 to
+       -1.03 mV, the auto-zeroed thresholds. The raw worst error is 7.78,
+       6.84 and 8.72 mV at tt, ss_cold and ff_hot (``make raw``), and the
+       datasheet gives it for every threshold.
    * - D4
      - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
        tt and ff_hot. The input plate still follows vin until ph_o falls, so a

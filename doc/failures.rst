@@ -145,3 +145,19 @@ Phase glitches when reset is asserted
   already moved one way only. The dip of ph_g fell to 25, 26 and 24 mV. ph_l's
   gate is a double-strength three-input NOR, so that its rising edge did not
   slow (1.9 ns from 10 to 90 % at the slices at tt, against 2.5 ns before).
+
+Tail current of the drawn slice
+  The power bench drew 201 uA from vdd at tt, less than the seven tails alone
+  should take at the 25.9 uA that the headroom bench gives on the schematic
+  slice. The operating point of the power bench's deck showed 16.7 uA in each
+  drawn tail at the same vbn (0.316 V) and source voltage (0.375 V). A lone
+  device at that bias carries 25.9 uA as one 16 um finger but 4.17 uA a finger
+  as four 4 um fingers, the way the slice draws it, so the kit's model gives
+  1.04 uA per um of width at 4 um, 1.28 at 8 um (the bias diode, 10 uA) and
+  1.62 at 16 um. The mirror ratio therefore depends on how the width is split,
+  2.6 on the schematic and 1.67 as drawn, instead of 2. Not fixed yet: writing
+  the schematic's tail as the four fingers that are drawn, and the bias diode and
+  its mirror as fingers of the same width, would give the ratio 2 in both
+  views. The lower current also lowers the preamp's gm, which may explain part
+  of the fall of the gain in front of the latch from the schematic to the
+  extracted slice, but that was not checked.

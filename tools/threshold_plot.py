@@ -160,7 +160,8 @@ def plot(runs, corners, png, title, limit):
     axes.grid(axis="y", color="0.9")
     axes.legend(fontsize=8, ncol=len(corners), loc="best")
     figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, metadata={
+        "Description": "drawn by tools/threshold_plot.py from signoff run folders"})
     pyplot.close(figure)
 
 

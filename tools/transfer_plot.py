@@ -67,7 +67,8 @@ def plot(conversions, window, bits, png, title):
     axes.grid(color="0.9")
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, metadata={
+        "Description": "drawn by tools/transfer_plot.py from a ramp bench ramp.dat"})
     pyplot.close(figure)
 
 

@@ -27,57 +27,36 @@ the decision.
 
 ## Results
 
-Every transistor row runs on the drawn and extracted slice (capacitance only,
-from Magic through `signoff`), with the ladder, the bias and the controller's
-kit cells as schematics and the controller's own phases. The figures below come
-from the sign-off of `.ci/run` on a clean clone of commit 98beb7f: the typical
-column is the worst at tt, the last column the worst over the row's corners and
-seeds. Rows not met yet stand in `signoff/pending` with their reason.
+The azflash datasheet lists every row with its limit and its worst figure at
+each corner, from the sign-off of `.ci/run` on a clean clone of commit ea8db38.
+Every transistor row there runs on the drawn and extracted slice (capacitance
+only, from Magic through `signoff`) in all seven places, with the ladder, the
+bias and the controller's kit cells as schematics and the controller's own
+phases. In short, the worst threshold error after auto-zero is 3.66 mV (ff_hot,
+seed 8) against 4 mV, drift 1.03 mV and supply shift 1.03 mV against 1.5 mV,
+noise 0.26 mV rms against 0.6 mV, power 242 uW against 500 uW, and the ramp has
+no missing code and no step down at any corner. The model agrees with the
+transistors within 0.12 mV. The logic bench, the reset test and the stock flow
+show no failure, no unknown output, no route violation and positive slack. The
+two stretch rows are missed: 4.41 mV at 20 MS/s (ss_cold, seed 7) and a DNL of
+0.53 LSB (ss_cold, seed 2). Rows and items not met stand in `signoff/pending`
+with their reason.
 
-| Row | Limit | Typical | Worst | Run |
-|---|---|---|---|---|
-| threshold: worst \|threshold - ideal\| after auto-zero, 8 seeds | 4 mV | 3.28 mV (seed 8) | 3.47 mV (ff_hot, seed 8) | `signoff sim signoff/azflash.toml thresholds --corner tt` |
-| drift: worst span of a threshold, -40 to 125 C, 4 seeds | 1.5 mV | 1.03 mV (seed 3) | tt only | `signoff sim signoff/azflash.toml drift` |
-| supply: worst span of a threshold, 1.08 to 1.32 V, 2 seeds | 1.5 mV | 0.84 mV (seed 2) | 0.84 mV (tt) | `signoff sim signoff/azflash.toml supply --corner tt` |
-| noise: input-referred at 125 C, .noise plus kT/C (an estimate) | 0.6 mV rms | 0.25 mV rms | 0.26 mV rms (ff_hot) | `signoff sim signoff/azflash.toml noise --corner tt` |
-| ramp_tt, ramp: missing codes along the ramp | 0 | 0 | 0 at every corner | `signoff sim signoff/azflash.toml ramp --corner tt` |
-| monotonic_tt, monotonic: steps down along the ramp | 0 | 0 | 0 at every corner | same run |
-| power: supply and references at 10 MS/s | 500 uW | 242 uW | tt only | `signoff sim signoff/azflash.toml power` |
-| threshold_20ms (stretch), slow corner, 8 seeds | 4 mV | | missed: 4.03 mV (ss_cold, seed 7), 1 seed of 8 over | `signoff sim signoff/azflash.toml thresholds_fast --corner ss_cold` |
-| model_agreement, dnl (stretch) | 1 mV, 0.25 LSB | pending: no model yet | | |
-| logic_bench: failed checks of the self-checking testbench, RTL and netlist | 0 | 0 | no corners | `signoff sim signoff/azflash.toml logic --corner tt` |
-| logic_reset: output bits unknown after reset, 24 rounds from random register states, RTL and netlist | 0 | 0 | no corners | same run |
-| route, setup_slack, hold_slack: the controller through the stock flow, worst of the slow and fast corners with 5 % derate | 0, 0 ns, 0 ns | 0, 2.40 ns, 0.12 ns | tt only (one flow run) | `signoff sim signoff/azflash.toml flow --corner tt` |
-| centres_mismatch (project row): wrong codes at the eight code centres, 3 seeds | 0 | 0 | tt only | `signoff sim signoff/azflash.toml centres --corner tt --samples 3` |
-| startup (project row): error of the first valid code after power-up | 0 | 0 | tt only | `signoff sim signoff/azflash.toml startup` |
-| settled_input (project row): wrong codes after conversions at 0 V and vdd, 3 runs | 0 | 0 | tt only | `signoff sim signoff/azflash.toml step` |
-| slice threshold (slice alone, middle tap), 8 seeds | 4 mV | 2.91 mV (seed 8) | 2.91 mV (tt, seed 8) | `signoff sim signoff/slice.toml slice --corner tt` |
-| latchup_ties, wide_spacing (the project's own LU.b and wide-line counts) | 0, 0 | 0, 0 | | `signoff sim signoff/slice.toml rules` |
-
-The reset gates added to the controller since then moved the threshold row at tt
-to 3.47 mV (seed 8), one step of the search above the 3.28 mV of that run, with
-each threshold within one step of where it was (`signoff sim
-signoff/azflash.toml thresholds --corner tt`, before and after). ss_cold and
-ff_hot were not run again.
-
-In that run the whole of `.ci/run` took 53 minutes on 8 cores, its sign-off
-375.5 CPU-minutes (355.0 for the converter, 20.4 for the slice), and its longest
-bench run was the ramp at ss_cold with 1081 s. Both are over the budget of
-30 minutes and 200 CPU-minutes, which the pending list records. The converter
-ends SIGNOFF OPEN on the pending rows, the slice SIGNOFF PASS.
+In that run the whole of `.ci/run` took 74 minutes on 8 cores, its sign-off
+443.0 CPU-minutes (420.9 for the converter, 22.1 for the slice), and its longest
+bench run was the ramp at ss_cold with 1352 s. Both are over the budget of
+30 minutes and 200 CPU-minutes, which the pending list records. Both
+configurations end SIGNOFF PASS, and the three planted faults of the converter
+and the layout fault of the slice are caught.
 
 Other figures:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| thresholds without mismatch, t1 to t7 | -0.66 to -1.03 mV (tt), -0.28 to -0.84 mV (ss_cold), -0.84 to -1.22 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` |
-| ph_o fall to ph_a fall, ph_a fall to ph_b rise, in the converter | 1.08 and 1.69 ns (tt), 1.62 and 2.60 ns (ss_cold), 0.91 and 1.26 ns (ff_hot) | extracted, ramp runs of the sign-off |
-| ph_b rise to ph_l rise | 22.8 ns (tt) | same ramp run |
-| reset asserted 10 ns into every slot at both rates, with and without the bypass (21 resets): phase glitches beyond 10 % of vdd, and the largest move of a phase that stays put | none; 61 mV (tt), 57 mV (ss_cold), 63 mV (ff_hot), all on ph_a as byp falls | extracted, `signoff sim signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot` |
+| reset asserted 10 ns into every slot at both rates, with and without the bypass (21 resets): phase glitches beyond 10 % of vdd, and the largest move of a phase that stays put | none; 61 mV (tt), 57 mV (ss_cold), 63 mV (ff_hot), all on ph_a as byp falls | extracted, `signoff sim signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot` at commit ed80bb6 |
 | byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.55 ns and 38 mV (tt), 0.96 ns and 31 mV (ss_cold), 0.47 ns and 49 mV (ff_hot) | same run |
-| vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off |
-| gain from vin to the latch input (2 alpha A beta) at 125 C | 4.43 (tt), 4.64 (ss_cold), 4.17 (ff_hot) | extracted, noise runs of the sign-off; 6.26, 6.25 and 6.02 on the schematic (`--schematic`) |
-| raw threshold error with auto-zero off | not yet measured on the controller's phases and extracted slices | for the datasheet |
+| thresholds without mismatch, t1 to t7 | -0.66 to -1.03 mV (tt), -0.28 to -0.84 mV (ss_cold), -0.84 to -1.22 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0`, before the reset gates of the controller |
+| vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off before the reset gates |
 | controller | 79 cells, 10 flip-flops, 1 latch, 712 MOSFETs | `make ctrl-count` |
 
 ### The drawn slice
@@ -153,13 +132,14 @@ rows setup_slack and hold_slack. The row route takes the detailed router's
 violations from its DRC report, which must agree with the count in its log.
 `tools/flow_figures.py` reads all of these and stops with an error on a missing
 or garbled report, on a driver without parasitics, on a loop that the timer cut
-by itself, and on any change to the phase stage.
+by itself, and on any change to the phase stage. The figures below come from
+the clean-clone CI run of commit ea8db38.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
 | detailed-route violations | 0 | 0 | |
-| worst setup slack | 0 ns | 2.40 ns (ph_o, through b_delay) | 5.46 ns |
-| worst hold slack | 0 ns | 0.31 ns | 0.12 ns (valid) |
+| worst setup slack | 0 ns | 3.06 ns (ph_o, through its decode) | 5.71 ns |
+| worst hold slack | 0 ns | 0.30 ns (valid) | 0.12 ns (valid) |
 
 The flow took 47 s wall and 55 s of CPU time on two cores (`NUM_CORES=2`), and
 the two STA runs about a second more.
