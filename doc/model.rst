@@ -89,8 +89,11 @@ less than 0.002 LSB of DNL, and one with a threshold moved by 2 mV gives its
 Results
 -------
 
-``signoff sim signoff/azflash.toml model --corner tt --samples 4`` gave a worst
-agreement of 0.15 mV (seed 3) over the four seeds, with gains in front of the
+In the clean-clone CI run of commit ea8db38 the worst agreement was 0.12 mV
+(tt, seed 3) and the worst DNL 0.53 LSB (ss_cold, seed 2). Before the reset
+gates of the controller, ``signoff sim signoff/azflash.toml model --corner tt
+--samples 4`` at commit 9e3a8c5 gave a worst agreement of 0.15 mV (seed 3) over
+the four seeds, with gains in front of the
 latch of 5.1 to 5.2 (alpha 0.69, A 5.0, beta 0.75). The transistor thresholds
 of that bench agree with the threshold bench's at the same seeds within one
 bisection step (0.19 mV; compared at seeds 1 to 3 with the clean-clone CI run of
