@@ -1,6 +1,9 @@
 * Latch-offset probes: 4 fF from each latch input to a step source. The steps land
 * after ph_o opens and well before the latch fires, so the latch decides with the
 * storage capacitors and its own kickback in place, as in a conversion.
+* 4 fF is about 2 % of a latch input's load, so the +-2 V of the search reach about
+* +-45 mV there, three times the largest latch offset seen, and the probes barely
+* load the node in the other runs.
 .param tinject=40n
 .param js1=0 js2=0 js3=0 js4=0 js5=0 js6=0 js7=0
 cjp1 x1.lp jp1 4f

@@ -89,8 +89,7 @@ less than 0.002 LSB of DNL, and one with a threshold moved by 2 mV gives its
 Results
 -------
 
-In the clean-clone CI run of commit ea8db38 the worst agreement was 0.12 mV
-(tt, seed 3) and the worst DNL 0.53 LSB (ss_cold, seed 2). Before the reset
+The datasheet (Model) gives the figures of the sign-off run. Before the reset
 gates of the controller, ``signoff sim signoff/azflash.toml model --corner tt
 --samples 4`` at commit 9e3a8c5 gave a worst agreement of 0.15 mV (seed 3) over
 the four seeds, with gains in front of the

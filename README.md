@@ -32,14 +32,8 @@ each corner, from the sign-off of `.ci/run` on a clean clone of commit ea8db38.
 Every transistor row there runs on the drawn and extracted slice (capacitance
 only, from Magic through `signoff`) in all seven places, with the ladder, the
 bias and the controller's kit cells as schematics and the controller's own
-phases. In short, the worst threshold error after auto-zero is 3.66 mV (ff_hot,
-seed 8) against 4 mV, drift 1.03 mV and supply shift 1.03 mV against 1.5 mV,
-noise 0.26 mV rms against 0.6 mV, power 242 uW against 500 uW, and the ramp has
-no missing code and no step down at any corner. The model agrees with the
-transistors within 0.12 mV. The logic bench, the reset test and the stock flow
-show no failure, no unknown output, no route violation and positive slack. The
-two stretch rows are missed: 4.41 mV at 20 MS/s (ss_cold, seed 7) and a DNL of
-0.53 LSB (ss_cold, seed 2). Rows and items not met stand in `signoff/pending`
+phases. The stretch rows threshold_20ms and dnl are missed there, and every
+other row is met. Rows and items not met stand in `signoff/pending`
 with their reason.
 
 In that run the whole of `.ci/run` took 74 minutes on 8 cores, its sign-off
