@@ -3,6 +3,9 @@
 .param v1=0.576 v2=0.584 v3=0.592 v4=0.600 v5=0.608 v6=0.616 v7=0.624
 .param tjump=1 far1={v1} far2={v2} far3={v3} far4={v4} far5={v5} far6={v6} far7={v7}
 
+* KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
+.options klu
+
 * supplies and references
 vdd vdd 0 {vdd}
 vrp vrefp_s 0 0.632
@@ -30,7 +33,7 @@ ri5 vs5 vin5 1k
 ri6 vs6 vin6 1k
 ri7 vs7 vin7 1k
 
-* slices, each loaded by a controller input
+* slices, each q loaded by an inverter, as by the controller's encoder input
 x1 vin1 t1 vcm vbn ph_b ph_l ph_e ph_g ph_o ph_a byp q1 vdd 0 azflash_slice
 x2 vin2 t2 vcm vbn ph_b ph_l ph_e ph_g ph_o ph_a byp q2 vdd 0 azflash_slice
 x3 vin3 t3 vcm vbn ph_b ph_l ph_e ph_g ph_o ph_a byp q3 vdd 0 azflash_slice
@@ -46,7 +49,10 @@ xl5 ql5 q5 vdd 0 sg13g2_inv_1
 xl6 ql6 q6 vdd 0 sg13g2_inv_1
 xl7 ql7 q7 vdd 0 sg13g2_inv_1
 
-* controller, released from reset before the first clock edge, a falling one
+* controller's timing, released from reset before the first clock edge, a falling one
+* azflash_ctrl_timing holds the controller netlist's cells that drive the phases and byp,
+* instance for instance; its encoder and code registers read q and cannot act on the
+* phases, and they doubled the time of a search.
 * The reset state is slot 4 of auto-zero. A short slot 5 (3 to 5.5 ns) lets ph_g fall
 * at 5.5 ns, and from there the slots are 12.5 ns: slot 0 starts at 30.5 ns, the usual
 * 25 ns after ph_g falls, and the latch fires at 55.5 ns.
@@ -58,7 +64,7 @@ vaz az_s 0 {vdd * azen}
 raz az_s az_en 1k
 vrate rate_s 0 {vdd * rate}
 rrate rate_s rate 1k
-xctrl clk rst_n az_en rate q1 q2 q3 q4 q5 q6 q7 ph_b ph_l ph_e ph_g ph_o ph_a byp code0 code1 code2 valid vdd 0 azflash_ctrl
+xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_timing
 
 * phase lines across the seven slices, as in the converter
 cwb ph_b 0 40f

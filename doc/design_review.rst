@@ -137,7 +137,8 @@ otherwise.
      - serious
      - Every threshold bench (thresholds, thresholds_fast, drift, supply and
        the slice bench) now runs the controller's kit-cell netlist, released
-       from reset, and prints the ph_o to ph_a and ph_a to ph_b gaps and the
+       from reset: the cells of it that drive the phases and byp
+       (``azflash_ctrl_timing``, see the note below the table), and prints the ph_o to ph_a and ph_a to ph_b gaps and the
        slowest phase edge at a slice. thresholds_fast runs the controller
        with rate high, so S3 is closed. A step cap of 1 ns gave the same
        seven thresholds as 0.1 ns at tt. The searches run at reltol 1e-4,
@@ -214,7 +215,7 @@ otherwise.
        at the other corners). It has no row, since one run takes 46 to 53
        CPU-minutes.
 
-The controller's 698 MOSFETs make each threshold search 1.7 times as costly as
+The controller's 698 MOSFETs made each threshold search 1.7 times as costly as
 with ideal phases. We tried reltol 1e-3 for the searches. At typical it made a
 search 1.8 times faster, the differential voltage at the latch inputs just
 before the decision moved by 13 uV (3 uV referred to the input), and a
@@ -224,6 +225,20 @@ ph_e), with a 1 ns or a 0.5 ns step cap and with abstol 100 pA and vntol 10 uV,
 so the searches are back at 1e-4 and the sign-off runs over its CPU budget,
 which the pending list records. The slice bench alone runs at 1e-3, where all
 24 of its runs completed.
+
+Two later changes brought the cost down without moving a threshold. The
+threshold rig and the slice bench now run ``azflash_ctrl_timing``, which
+``tools/ctrl_to_spice.py`` writes beside the controller: the 44 cells of the
+same synthesised netlist that drive the phases and byp, back to the clock,
+reset and control inputs (388 of its 712 MOSFETs). The encoder and the code
+registers read q and cannot act on the phases; each q keeps an inverter load.
+The controller's clock and state bits lose the inputs of those cells, which
+moved the gaps at tt by 6 and 23 ps (1.092 to 1.086 ns and 1.695 to 1.718 ns
+at seed 1). Every transient bench also uses ngspice's KLU solver, which ran one
+search step of the rig 1.2 times faster. One step at tt took 42.4 s before and
+22.3 s after both. All 56 thresholds at tt (8 seeds) were the same as in the
+clean-clone CI run of ea8db38 (``signoff sim signoff/azflash.toml thresholds
+--corner tt``).
 
 For R2 of the first review, the gain in front of the latch printed by the noise
 bench at 125 C is 4.43 at tt, 4.64 at ss_cold and 4.17 at ff_hot on the

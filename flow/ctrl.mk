@@ -14,11 +14,11 @@ $(CTRL_BUILD)/azflash_ctrl.v $(CTRL_BUILD)/azflash_ctrl.json &: $(CTRL_RTL) flow
 	TMPDIR=/tmp CTRL_OUT=$(CTRL_BUILD) yosys -q -l $(CTRL_BUILD)/synth.log -c flow/synth.tcl
 
 $(CTRL_BUILD)/azflash_ctrl.spice: $(CTRL_BUILD)/azflash_ctrl.json tools/ctrl_to_spice.py
-	$(CTRL_PYTHON) tools/ctrl_to_spice.py $< --cells $(CTRL_CELLS) -o $@
+	$(CTRL_PYTHON) tools/ctrl_to_spice.py $< --cells $(CTRL_CELLS) --timing -o $@
 
 .PHONY: ctrl-count ctrl-test
 ctrl-count: $(CTRL_BUILD)/azflash_ctrl.json
-	@$(CTRL_PYTHON) tools/ctrl_to_spice.py $< --cells $(CTRL_CELLS) --count
+	@$(CTRL_PYTHON) tools/ctrl_to_spice.py $< --cells $(CTRL_CELLS) --timing --count
 
 ctrl-test:
 	$(CTRL_PYTHON) -m pytest -q tests/test_ctrl.py

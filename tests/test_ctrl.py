@@ -53,9 +53,10 @@ def run_bench(design, work):
     return passed, failed, result.stdout
 
 
-def convert(json_path, cells, output=None):
+def convert(json_path, cells, output=None, timing=False):
     command = [sys.executable, str(CONVERTER), str(json_path), "--cells", str(cells)]
     command += ["-o", str(output)] if output else ["--count"]
+    command += ["--timing"] if timing else []
     return subprocess.run(command, capture_output=True, text=True, cwd=REPO)
 
 
@@ -139,6 +140,54 @@ def test_edited_netlists_fail(change, message, tmp_path):
     run = convert(edited(tmp_path, change), CASES / "ctrl_cells.spice", tmp_path / "out.spice")
     assert run.returncode != 0
     assert message in run.stderr, run.stderr
+
+
+def rewired(module):
+    """The tiny netlist with its phase cells fed from the timing inputs and each other."""
+    cells = module["cells"]
+    cells["phases.g_buf"]["connections"]["A"] = [2]       # clk
+    cells["phases.o_buf"]["connections"]["A"] = [13]      # ph_b
+    cells["$abc$1$u6"]["connections"].update(A=[4], B=[5])  # az_en, rate
+    cells["$abc$1$u7"]["connections"]["A"] = [16]         # ph_g
+
+
+def test_timing_cone_known_answer(tmp_path):
+    out = tmp_path / "cone.spice"
+    run = convert(edited(tmp_path, rewired), CASES / "ctrl_cells.spice", out, timing=True)
+    assert run.returncode == 0, run.stderr
+    text = out.read_text()
+    cone = text[text.index(".subckt azflash_ctrl_timing"):].splitlines()
+    assert cone[0] == ".subckt azflash_ctrl_timing clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd vss"
+    assert cone[1:] == [
+        "Xu0 ph_b clk vdd vss sg13g2_inv_1",
+        "Xu1 ph_l rst_n az_en vdd vss sg13g2_nand2_1",
+        "Xu2 ph_e rate vdd vss sg13g2_inv_1",
+        "Xphases_g_buf ph_g clk vdd vss sg13g2_buf_1",
+        "Xphases_o_buf ph_o ph_b vdd vss sg13g2_buf_1",
+        "Xu5 ph_a az_en rate vdd vss sg13g2_nand2_1",
+        "Xu6 byp ph_g vdd vss sg13g2_inv_1",
+        ".ends azflash_ctrl_timing",
+    ]
+    # the whole controller comes first, as without --timing
+    assert "13 cells, 3 flip-flops, 0 latches, 50 MOSFETs" in text
+    assert "azflash_ctrl_timing: 7 cells, 0 flip-flops, 0 latches, 22 MOSFETs" in run.stdout
+
+
+def test_timing_cone_through_a_register(tmp_path):
+    def through_valid(module):
+        rewired(module)
+        module["cells"]["$abc$1$u3"]["connections"]["A"] = [23]  # ph_e from valid's register
+    out = tmp_path / "cone.spice"
+    run = convert(edited(tmp_path, through_valid), CASES / "ctrl_cells.spice", out, timing=True)
+    assert run.returncode != 0
+    assert "net therm5 reaches the phases from outside the timing inputs" in run.stderr
+    assert not out.exists()
+
+
+def test_timing_cone_fails_on_the_thermometer(tmp_path):
+    run = convert(CASES / "ctrl_tiny.json", CASES / "ctrl_cells.spice", tmp_path / "out.spice", timing=True)
+    assert run.returncode != 0
+    assert re.search(r"net therm[0-4] reaches the phases", run.stderr), run.stderr
 
 
 def test_missing_cell_library_fails(tmp_path):

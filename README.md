@@ -51,7 +51,7 @@ Other figures:
 | byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.55 ns and 38 mV (tt), 0.96 ns and 31 mV (ss_cold), 0.47 ns and 49 mV (ff_hot) | same run |
 | thresholds without mismatch, t1 to t7 | -0.66 to -1.03 mV (tt), -0.28 to -0.84 mV (ss_cold), -0.84 to -1.22 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0`, before the reset gates of the controller |
 | vcm when reset is released 2 us after power-up | 0.702 V | extracted, startup run of the sign-off before the reset gates |
-| controller | 79 cells, 10 flip-flops, 1 latch, 712 MOSFETs | `make ctrl-count` |
+| controller | 79 cells, 10 flip-flops, 1 latch, 712 MOSFETs; of these, the 44 cells that drive the phases (5 flip-flops, 1 latch, 388 MOSFETs) run in the threshold benches | `make ctrl-count` |
 
 ### The drawn slice
 
