@@ -30,8 +30,9 @@ xl ql q vdd 0 sg13g2_inv_1
 op
 let vcm_v = v(vcm)
 let preamp_out_v = v(x1.dp)
-let tail_ua = @n.x1.xmt.nsg13_lv_nmos[ids] * 1e6
-let tail_margin_mv = (v(x1.src) - @n.x1.xmt.nsg13_lv_nmos[vdss]) * 1000
+* the tail's four fingers
+let tail_ua = (@n.x1.xmt1.nsg13_lv_nmos[ids] + @n.x1.xmt2.nsg13_lv_nmos[ids] + @n.x1.xmt3.nsg13_lv_nmos[ids] + @n.x1.xmt4.nsg13_lv_nmos[ids]) * 1e6
+let tail_margin_mv = (v(x1.src) - @n.x1.xmt1.nsg13_lv_nmos[vdss]) * 1000
 let pair_margin_mv = (v(x1.dp) - v(x1.src) - @n.x1.xm2.nsg13_lv_nmos[vdss]) * 1000
 print vcm_v preamp_out_v tail_ua tail_margin_mv pair_margin_mv
 .endc

@@ -155,9 +155,18 @@ Tail current of the drawn slice
   as four 4 um fingers, the way the slice draws it, so the kit's model gives
   1.04 uA per um of width at 4 um, 1.28 at 8 um (the bias diode, 10 uA) and
   1.62 at 16 um. The mirror ratio therefore depends on how the width is split,
-  2.6 on the schematic and 1.67 as drawn, instead of 2. Not fixed yet: writing
-  the schematic's tail as the four fingers that are drawn, and the bias diode and
-  its mirror as fingers of the same width, would give the ratio 2 in both
-  views. The lower current also lowers the preamp's gm, which may explain part
-  of the fall of the gain in front of the latch from the schematic to the
-  extracted slice, but that was not checked.
+  2.6 on the schematic and 1.67 as drawn, instead of 2. The bias diode and its
+  mirror are now written as two 4 um fingers each, the unit that the tail is
+  drawn in, and the schematic's tail as the four drawn fingers, so the ratio is
+  2 in both views, as the architecture plans it. The headroom bench gives 20.5,
+  19.7 and 21.2 uA a tail at tt, ss_cold and ff_hot on the schematic, with the
+  tail 236, 243 and 203 mV above its saturation voltage (``signoff sim
+  signoff/azflash.toml headroom --corner tt,ss_cold,ff_hot --schematic``). On
+  the extracted slices the gain in front of the latch at 125 C rose from 4.43,
+  4.64 and 4.17 to 4.68, 4.91 and 4.41 (``signoff sim signoff/azflash.toml
+  noise --corner tt,ss_cold,ff_hot``), the worst threshold at tt fell from 3.47
+  to 2.34 mV (``signoff sim signoff/azflash.toml thresholds --corner tt``), and
+  the worst at 20 MS/s at ss_cold from 4.41 to 3.66 mV (``signoff sim
+  signoff/azflash.toml thresholds_fast --corner ss_cold``). Power at tt rose
+  from 242.2 to 272.3 uW (``signoff sim signoff/azflash.toml power --corner
+  tt``).

@@ -41,7 +41,10 @@ xsgx_p gp ph_gn gn vdd sg13_lv_pmos w=2u l=0.5u
 * preamp
 xm1 dn gp src vss sg13_lv_nmos w=10u l=0.5u           $ gm/Id near 21 at 10 uA, Cgg 17 fF keeps alpha near 0.88
 xm2 dp gn src vss sg13_lv_nmos w=10u l=0.5u           $ matched to xm1
-xmt src vbn vss vss sg13_lv_nmos w=16u l=2u           $ 2x the 8u/2u diode; 26 uA, as DIBL in weak inversion adds 30 % at its higher Vds
+xmt1 src vbn vss vss sg13_lv_nmos w=4u l=2u          $ tail in four 4 um fingers, as drawn: twice the bias diode's two, 20 uA
+xmt2 src vbn vss vss sg13_lv_nmos w=4u l=2u          $ (a single 16 um device gives 26 uA: narrow fingers carry less per um)
+xmt3 src vbn vss vss sg13_lv_nmos w=4u l=2u
+xmt4 src vbn vss vss sg13_lv_nmos w=4u l=2u
 xrlp vdd dn vss rppd w=0.5u l=70u                     $ 36 kOhm: A near 6, pair 100 mV out of triode at ss_cold with vcm 0.7 V
 xrln vdd dp vss rppd w=0.5u l=70u                     $ matched to xrlp
 
