@@ -2,7 +2,8 @@
 .include ../spice/azflash.spice
 .param vdd=1.2 trst=2u
 * KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
-.options klu
+* reltol 3e-4 as in the other whole-converter benches, which judge codes
+.options klu reltol=3e-4
 
 * every source ramps up in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})

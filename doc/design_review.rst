@@ -238,7 +238,11 @@ at seed 1). Every transient bench also uses ngspice's KLU solver, which ran one
 search step of the rig 1.2 times faster. One step at tt took 42.4 s before and
 22.3 s after both. All 56 thresholds at tt (8 seeds) were the same as in the
 clean-clone CI run of ea8db38 (``signoff sim signoff/azflash.toml thresholds
---corner tt``).
+--corner tt``). The whole-converter benches (ramp, step, centres, power and
+startup) judge codes rather than thresholds, and they now run at reltol 3e-4.
+The step bench at ss_cold then took 210 s in place of 314 s and gave the same
+eight codes, with every valid edge within 10 ps (``signoff sim
+signoff/azflash.toml step --corner ss_cold``, both ways).
 
 For R2 of the first review, the gain in front of the latch printed by the noise
 bench at 125 C is 4.43 at tt, 4.64 at ss_cold and 4.17 at ff_hot on the
