@@ -248,7 +248,7 @@ set latch_row {
     {xsr2n nmos 0.5 0.13 qq qn vss}
     {xsr1n nmos 0.5 0.13 qq sb vss}
     {xsa_n nmos 0.5 0.13 sa ra vss}
-    {xln1 nmos 1 0.26 ra rb xa}
+    {xln1 nmos 2 0.5 ra rb xa}
     {xlta nmos 1 0.13 vss ph_l lt}
     {xld1 nmos 1 2 vss vss vss}
     {xli1a nmos 1 2 xa lp lt}
@@ -257,7 +257,7 @@ set latch_row {
     {xli2b nmos 1 2 lt ln xb}
     {xld2 nmos 1 2 vss vss vss}
     {xltb nmos 1 0.13 lt ph_l vss}
-    {xln2 nmos 1 0.26 xb ra rb}
+    {xln2 nmos 2 0.5 xb ra rb}
     {xsb_n nmos 0.5 0.13 vss rb sb}
     {xsr3n nmos 0.5 0.13 vss sa qn}
     {xsr4n nmos 0.5 0.13 vss qq qn}
@@ -293,8 +293,8 @@ set platch_row {
     {xsa_p pmos 1 0.13 sa ra vdd}
     {xlr3 pmos 0.5 0.13 xa ph_l vdd}
     {xlr1 pmos 0.5 0.13 ra ph_l vdd}
-    {xlp1 pmos 1 0.26 ra rb vdd}
-    {xlp2 pmos 1 0.26 vdd ra rb}
+    {xlp1 pmos 2 0.5 ra rb vdd}
+    {xlp2 pmos 2 0.5 vdd ra rb}
     {xlr2 pmos 0.5 0.13 vdd ph_l rb}
     {xlr4 pmos 0.5 0.13 vdd ph_l xb}
     {xsb_p pmos 1 0.13 vdd rb sb}
@@ -449,26 +449,26 @@ column dn 14.6 [concat res_up pair_down $switches] [list $co_y $cs_y]
 # slices of full-width ph_l tracks slowed its edge from 1.5 to 4.4 ns.
 column ph_l 0.0 {latch_up platch_up}
 foreach {net x channels} {
-    qd -15.77 {platch_down latch_down}
-    qq -14.0 {latch_down latch_up platch_up}
-    qq -6.2 {platch_down platch_up}
-    sa -12.3 {latch_down latch_up platch_up}
-    sa -4.41 {platch_down platch_up}
-    ra -11.17 {latch_down latch_up platch_up}
-    ra -1.5 {platch_down platch_up}
-    xa -3.26 {platch_down latch_down}
+    qd -16.01 {platch_down latch_down}
+    qq -14.24 {latch_down latch_up platch_up}
+    qq -6.44 {platch_down platch_up}
+    sa -12.54 {latch_down latch_up platch_up}
+    sa -4.65 {platch_down platch_up}
+    ra -11.41 {latch_down latch_up platch_up}
+    ra -1.74 {platch_down platch_up}
+    xa -3.5 {platch_down latch_down}
 } {
     column $net $x $channels
 }
 foreach {net x channels} {
-    q 15.77 {platch_down latch_down}
-    qn 14.0 {latch_down latch_up platch_up}
-    qn 6.2 {platch_down platch_up}
-    sb 12.3 {latch_down latch_up platch_up}
-    sb 4.41 {platch_down platch_up}
-    rb 11.17 {latch_down latch_up platch_up}
-    rb 1.5 {platch_down platch_up}
-    xb 3.26 {platch_down latch_down}
+    q 16.01 {platch_down latch_down}
+    qn 14.24 {latch_down latch_up platch_up}
+    qn 6.44 {platch_down platch_up}
+    sb 12.54 {latch_down latch_up platch_up}
+    sb 4.65 {platch_down platch_up}
+    rb 11.41 {latch_down latch_up platch_up}
+    rb 1.74 {platch_down platch_up}
+    xb 3.5 {platch_down latch_down}
 } {
     column $net $x $channels
 }
