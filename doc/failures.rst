@@ -170,3 +170,22 @@ Tail current of the drawn slice
   signoff/azflash.toml thresholds_fast --corner ss_cold``). Power at tt rose
   from 242.2 to 272.3 uW (``signoff sim signoff/azflash.toml power --corner
   tt``).
+
+Threshold spread from the latch's cross-coupled pairs
+  The DNL stretch row was missed by a factor of two (0.53 LSB at ss_cold seed 2
+  in the CI run of ea8db38), and restoring the tail current did not change that
+  (0.55 LSB at tt seed 1, ``signoff sim signoff/azflash.toml model --corner
+  tt``). The model bench showed why: the latch offsets spread over about 17 mV
+  at the latch input, against a gain of 5.6 in front of it, while the residues
+  varied by tenths of a mV. The StrongARM's cross-coupled pairs were
+  1 x 0.26 um, and their mismatch reached the input through the small gain of
+  the input pair during integration. On the schematic slice, pairs of
+  2 x 0.5 um cut the rms difference of adjacent thresholds at tt over eight seeds
+  by a third. They are drawn that way now, which made the slice 0.48 um wider
+  and 1 um taller. On the extracted slices the worst threshold at tt fell from
+  2.34 to 1.97 mV (``signoff sim signoff/azflash.toml thresholds --corner tt``),
+  the model's DNL to 0.185 LSB at tt and 0.207 LSB at ss_cold, and the worst
+  threshold at 20 MS/s and ss_cold from 3.66 to 2.16 mV (``signoff sim
+  signoff/azflash.toml thresholds_fast --corner ss_cold``). At ff_hot, where
+  the gain is lowest (4.2), the DNL was still 0.26 LSB at seed 2 (``signoff sim
+  signoff/azflash.toml model --corner ff_hot --samples 2``).
