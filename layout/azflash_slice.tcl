@@ -250,12 +250,12 @@ set latch_row {
     {xsa_n nmos 0.5 0.13 sa ra vss}
     {xln1 nmos 2 0.5 ra rb xa}
     {xlta nmos 1 0.13 vss ph_l lt}
-    {xld1 nmos 1 2 vss vss vss}
-    {xli1a nmos 1 2 xa lp lt}
-    {xli2a nmos 1 2 xb ln lt}
-    {xli1b nmos 1 2 lt lp xa}
-    {xli2b nmos 1 2 lt ln xb}
-    {xld2 nmos 1 2 vss vss vss}
+    {xld1 nmos 2 2 vss vss vss}
+    {xli1a nmos 2 2 xa lp lt}
+    {xli2a nmos 2 2 xb ln lt}
+    {xli1b nmos 2 2 lt lp xa}
+    {xli2b nmos 2 2 lt ln xb}
+    {xld2 nmos 2 2 vss vss vss}
     {xltb nmos 1 0.13 lt ph_l vss}
     {xln2 nmos 2 0.5 xb ra rb}
     {xsb_n nmos 0.5 0.13 vss rb sb}

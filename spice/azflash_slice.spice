@@ -76,8 +76,8 @@ xsyn_p dn bypn ln vdd sg13_lv_pmos w=1u l=0.13u
 
 * StrongARM
 xlt  lt ph_l vss vss sg13_lv_nmos w=2u l=0.13u       $ strong tail, so the decision is short against the 12.5 ns slot
-xli1 xa lp lt vss sg13_lv_nmos w=2u l=2u              $ 4 um2 pair, latch offset sigma under 5 mV; narrow for less kickback
-xli2 xb ln lt vss sg13_lv_nmos w=2u l=2u
+xli1 xa lp lt vss sg13_lv_nmos w=4u l=2u              $ 8 um2 pair, since its offset over the preamp gain sets the DNL spread
+xli2 xb ln lt vss sg13_lv_nmos w=4u l=2u
 xln1 ra rb xa vss sg13_lv_nmos w=2u l=0.5u           $ cross-coupled pairs at 1 um2 each, for matching
 xln2 rb ra xb vss sg13_lv_nmos w=2u l=0.5u
 xlp1 ra rb vdd vdd sg13_lv_pmos w=2u l=0.5u          $ as the NMOS pair
