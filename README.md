@@ -58,7 +58,7 @@ Other figures:
 ![layout of one slice](doc/slice_layout.png)
 
 The slice is 34.22 x 80.78 um (2764 um2), drawn by `layout/azflash_slice.tcl`
-from the kit's device generators, with 550 fF of extracted wiring capacitance
+from the kit's device generators, with 552 fF of extracted wiring capacitance
 (`signoff run signoff/slice.toml`). From the bottom, the rows hold the load
 resistors interleaved with dummies, the input pair in common centroid with its
 split tail, the NMOS and PMOS switches mirrored about the centre, and the
