@@ -170,3 +170,17 @@ Tail current of the drawn slice
   signoff/azflash.toml thresholds_fast --corner ss_cold``). Power at tt rose
   from 242.2 to 272.3 uW (``signoff sim signoff/azflash.toml power --corner
   tt``).
+
+DNL over the stretch limit at ff_hot
+  With the cross-coupled pairs at w=2u l=0.5u the model's long ramp met the
+  0.25 LSB stretch row at tt and ss_cold but gave 0.264 LSB at ff_hot (seed 2).
+  The latch offset reaches the input divided by the gain in front of the latch,
+  and that gain is lowest at ff_hot (4.1, against 5.4 at tt and 6.4 at
+  ss_cold). The StrongARM input pair is now w=4u l=2u, drawn as four 2 um
+  fingers between 2 um dummies in the same columns, so the slice keeps its size
+  and the latch inputs stay balanced (xa 14.4 fF, xb 14.8 fF). The worst DNL of
+  two seeds fell to 0.201 LSB at ff_hot, 0.177 at tt and 0.151 at ss_cold
+  (``signoff sim signoff/azflash.toml model --corner ff_hot --samples 2``, and
+  the same at tt and ss_cold). The worst threshold of the extracted slice
+  bench fell at every corner (1.59 to 1.41 mV at ff_hot), while the 20 MS/s
+  row at ss_cold rose from 2.16 to 2.53 mV with every latch decided.
