@@ -141,8 +141,8 @@ otherwise.
        (``azflash_ctrl_timing``, see the note below the table), and prints the ph_o to ph_a and ph_a to ph_b gaps and the
        slowest phase edge at a slice. thresholds_fast runs the controller
        with rate high, so S3 is closed. A step cap of 1 ns gave the same
-       seven thresholds as 0.1 ns at tt. The searches run at reltol 1e-4,
-       as the converter runs do (see the note below the table).
+       seven thresholds as 0.1 ns at tt. The searches run at reltol 2e-4
+       (see the note below the table).
      - Threshold, drift, supply and threshold_20ms rows, and the slice row,
        all on the controller's phases. Without mismatch the gaps at a slice are
        1.08 and 1.69 ns at tt, 1.62 and 2.60 ns at ss_cold and 0.91 and
@@ -226,7 +226,7 @@ so the searches are back at 1e-4 and the sign-off runs over its CPU budget,
 which the pending list records. The slice bench alone runs at 1e-3, where all
 24 of its runs completed.
 
-Two later changes brought the cost down without moving a threshold. The
+Later changes brought the cost down. The
 threshold rig and the slice bench now run ``azflash_ctrl_timing``, which
 ``tools/ctrl_to_spice.py`` writes beside the controller: the 44 cells of the
 same synthesised netlist that drive the phases and byp, back to the clock,
@@ -242,7 +242,12 @@ clean-clone CI run of ea8db38 (``signoff sim signoff/azflash.toml thresholds
 startup) judge codes rather than thresholds, and they now run at reltol 3e-4.
 The step bench at ss_cold then took 210 s in place of 314 s and gave the same
 eight codes, with every valid edge within 10 ps (``signoff sim
-signoff/azflash.toml step --corner ss_cold``, both ways).
+signoff/azflash.toml step --corner ss_cold``, both ways). Last, the searches
+moved from reltol 1e-4 to 2e-4, which made them 1.2 times faster. 7 of the 112
+thresholds at tt and ss_cold moved by one step of the search (0.19 mV), and
+the worst at each corner stayed as it was (``signoff sim signoff/azflash.toml
+thresholds --corner tt`` and ``--corner ss_cold`` against the clean-clone CI run
+of 5455fe0).
 
 For R2 of the first review, the gain in front of the latch printed by the noise
 bench at 125 C is 4.43 at tt, 4.64 at ss_cold and 4.17 at ff_hot on the

@@ -76,7 +76,9 @@ Slow ph_l edge after the mirrored latch
 Long run stopped at a looser tolerance
   With reltol 1e-3 for every run, the staircase of the whole converter at
   ss_cold stopped at 1.19 us with 'Timestep too small' in the clock buffer.
-  The converter runs are back at reltol 1e-4.
+  The converter runs went back to reltol 1e-4. The whole-converter benches
+  later moved to 3e-4 to save time, where they judge codes only (Design review,
+  the note below the third table).
 
 Threshold searches stopped at a looser tolerance
   At reltol 1e-3, 3 of 24 threshold searches stopped with 'Timestep too small',
