@@ -17,7 +17,7 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 # Raw thresholds with auto-zero off, for the datasheet. Kept out of CI, since its
-# 24 runs of 11 to 16 minutes take about 5.2 CPU-hours.
+# 24 runs of 6 to 8 minutes take about 2.6 CPU-hours.
 raw: all
 	signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/signoff/raw
 

@@ -201,7 +201,7 @@ Since the input plate follows vin through auto-zero, a large change of vin
 between ph_g falling and ph_o falling (the last 25 ns of auto-zero at 10 MS/s)
 drives the preamp out of its linear range while the storage capacitors are
 charged, and that conversion's code is lost. The code is kept right when vin
-changes by at most 40 mV (5 LSB) in that interval, which is a slew of 1.6 V/us
+changes by at most 80 mV (10 LSB) in that interval, which is a slew of 3.2 V/us
 at the input. The next conversion whose auto-zero sees a settled input is right
 again, which the ``settled_input`` row checks.
 
@@ -213,10 +213,10 @@ again, which the ``settled_input`` row checks.
      - Largest fall kept
    * - tt
      - 120 mV
-     - 40 mV
+     - 80 mV
    * - ss_cold
      - 80 mV
-     - 40 mV
+     - 80 mV
    * - ff_hot
      - 160 mV
      - 80 mV
@@ -247,7 +247,7 @@ rules on its layout (``signoff/slice.toml``):
 
 Both tables are written by ``make datasheet`` from the sign-off values of the
 clean-clone CI run named under Runs. The rows threshold_20ms and dnl are stretch rows,
-which gate nothing, and both are missed. The transistor rows run on the
+which gate nothing, and both are met. The transistor rows run on the
 extracted slices even where signoff labels them "met on the schematic", since
 only the ladder, the bias and the controller are schematics there.
 
@@ -258,11 +258,13 @@ Threshold error
    :alt: threshold minus ideal of each slice at each corner, eight seeds
 
 The plot shows each threshold minus its ideal value at the threshold row's
-eight seeds and three corners. The worst are 3.47 mV at tt, 3.28 mV at ss_cold
-and 3.66 mV at ff_hot, each at seed 8, against the specification's 4 mV. Most
-thresholds sit low: without mismatch they are 0.66 to 1.03 mV below their ideal
-values at tt. At 20 MS/s and ss_cold (the stretch row threshold_20ms) the worst
-is 4.41 mV (seed 7), and three of the eight seeds are over 4 mV.
+eight seeds and three corners. The worst are 1.59 mV at tt (seed 8), 1.22 mV at
+ss_cold (seed 5) and 1.97 mV at ff_hot (seed 8), against the specification's
+4 mV. Most thresholds sit slightly low: without mismatch they are 0.28 to
+0.66 mV below their ideal values at tt, within 0.47 mV at ss_cold and 0.47 to
+0.84 mV below at ff_hot (run nomm).
+At 20 MS/s and ss_cold (the stretch row threshold_20ms) the worst is 2.53 mV
+(seed 2).
 
 .. list-table::
    :header-rows: 1
@@ -273,16 +275,16 @@ is 4.41 mV (seed 7), and three of the eight seeds are over 4 mV.
      - ff_hot
    * - ph_o falling to ph_a falling, in the converter
      - 1.08 ns
-     - 1.62 ns
-     - 0.91 ns
+     - 1.61 ns
+     - 0.92 ns
    * - ph_a falling to ph_b rising
      - 1.69 ns
-     - 2.59 ns
-     - 1.26 ns
+     - 2.60 ns
+     - 1.27 ns
    * - gain from vin to the latch input, 2 alpha A beta (model bench, slice 1, seed 1)
-     - 5.15
-     - 6.01
-     - 4.01
+     - 5.43
+     - 6.50
+     - 4.12
 
 The gaps come from the ramp runs, the gain from the model bench's runs.
 
@@ -294,16 +296,19 @@ error, the gain from vin to the latch input, the residue that auto-zero leaves
 there, and the latch offset, each measured on the threshold bench's own netlist
 at the same seed (the Model document gives the equations and the measurements).
 It agrees with the transistor thresholds of the same bench within
-0.12 mV (tt, seed 3, worst of four seeds), against the row's 1 mV. Its long ramp of 400,000 conversions with
+0.115 mV (tt, seed 3, worst of four seeds), against the row's 1 mV. Its long ramp of 400,000 conversions with
 the measured noise gives the DNL and INL below at the worst run.
 
 .. image:: model_linearity.png
    :alt: DNL of codes 1 to 6 and INL at the seven thresholds, model, worst run
 
-The worst run is ss_cold seed 2, with a DNL of 0.53 LSB and an INL of 0.34 LSB.
-At tt the worst of the row's two seeds is 0.42 LSB (seed 2) and at ff_hot
-0.30 LSB (seed 2), so the stretch row of 0.25 LSB is missed at every corner. The latch offsets, up to
-16 mV at the latch input or about 3 mV at vin after the gain, set most of it.
+The plot shows the worst of the model's eight runs, tt seed 4, with a DNL of
+0.21 LSB and an INL of 0.11 LSB. The row takes seeds 1 and 2 at each corner,
+whose worst DNL is 0.18 LSB at tt (seed 2), 0.15 LSB at ss_cold (seed 2) and
+0.20 LSB at ff_hot (seed 2), so the stretch row of 0.25 LSB is met at every
+corner. The latch offsets, up to 9 mV at the latch input or about 2 mV at vin
+after the gain, set most of it. At ff_hot the gain is lowest (4.1), which makes
+it the worst corner.
 
 Raw threshold error
 ~~~~~~~~~~~~~~~~~~~
@@ -323,27 +328,24 @@ seeds (1 to 8) and corners, with a window eight times as wide and the same
      - Mean of the 56 errors
      - Spread (one sigma)
    * - tt
-     - 7.78 mV (t7, seed 3)
-     - -1.89 mV
-     - 2.04 mV
+     - 7.78 mV (t4, seed 4)
+     - -2.29 mV
+     - 1.88 mV
    * - ss_cold
-     - 6.84 mV (t7, seed 3)
-     - -1.48 mV
+     - 7.59 mV (t4, seed 4)
+     - -2.00 mV
      - 1.90 mV
    * - ff_hot
-     - 8.72 mV (t7, seed 3)
-     - -2.59 mV
-     - 2.42 mV
+     - 8.53 mV (t4, seed 4)
+     - -3.24 mV
+     - 1.96 mV
 
 .. image:: raw_threshold_error.png
    :alt: raw threshold minus ideal of each slice at each corner, eight seeds
 
-These figures come from ``make raw`` (``signoff sim signoff/azflash.toml raw
---corner tt,ss_cold,ff_hot --samples 8``) at commit f6ae7a6, whose controller
-did not yet have the reset gates of its last gates. At tt those gates moved
-each threshold after auto-zero by at most one search step, 0.19 mV, so the raw
-figures were not run again. The plot was made by ``tools/threshold_plot.py
-build/signoff/raw --bench raw`` from the same runs.
+These figures come from the run raw (see Runs), at the commit of the CI run.
+The plot was made by ``tools/threshold_plot.py build/signoff/raw --bench raw``
+from the same runs.
 
 Transfer
 ~~~~~~~~
@@ -353,7 +355,7 @@ landing within 0.2 mV of every code centre and every threshold, at tt without
 mismatch (ramp row, CI run). Every code appears, in order, and every threshold lies
 between the last input that gave the lower code and the first that gave the
 higher one. Each of the seven sits just below that first input, as the
-thresholds of the threshold bench without mismatch (0.66 to 1.03 mV below their
+thresholds of the threshold bench without mismatch (0.28 to 0.66 mV below their
 ideal values at tt) predict.
 
 .. image:: transfer.png
@@ -363,9 +365,9 @@ ideal values at tt) predict.
 Power
 -----
 
-The converter takes 242.2 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
+The converter takes 276.7 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
 within the specification's 500 uW. Nearly all of it is drawn from vdd
-(201.7 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
+(230.5 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
 2.05 uA into vrefn. The clock buffer of the bench and the logic that reads the
 outputs are on a supply of their own and are not counted.
 
@@ -378,8 +380,8 @@ in a conversion as costing the same, which makes the logic figure an estimate.
 What is left is the switching of the slices: the StrongARM and SR latches, the
 switch drivers, and the controller driving the phase lines. The tail and bias
 currents come from the operating point of the same deck (an operating point of the power deck, run outside the repository), and
-their sum, 178.8 uW, agrees with the static draw that the bench measures in
-the transient, 178.9 uW.
+their sum, 208.8 uW, agrees with the static draw that the bench measures in
+the transient, 208.9 uW.
 
 .. list-table::
    :header-rows: 1
@@ -389,40 +391,39 @@ the transient, 178.9 uW.
      - Power (uW)
      - Basis
    * - tails
-     - 140.2
-     - 7 x 16.7 uA at 1.2 V, operating point
+     - 170.4
+     - 7 x 20.3 uA at 1.2 V, operating point
    * - bias
-     - 38.6
+     - 38.4
      - ibias 10.0 uA, mirror 11.1 uA and vcm replica 11.0 uA, operating point
    * - logic
-     - 18.1
+     - 18.2
      - estimate, eight edges a conversion at the energy of the three that move
        no phase
    * - latches, switch drivers and phase lines
-     - 45.1
+     - 49.5
      - supply less the static draw and the logic
    * - ladder
      - 0.1
      - vrefp and vrefn
    * - total
-     - 242.2
-     - the ``power`` row; the parts add up to 242.1 uW, since the tails and
+     - 276.7
+     - the ``power`` row; the parts add up to 276.6 uW, since the tails and
        the bias come from the operating point
 
-Each tail carries 16.7 uA, a mirror ratio of 1.67 where 2 was meant, while the
-schematic slice's single 16 um tail carries 25.9 uA at the same bias. At this
-bias the kit's model gives less current per um of width to the drawn 4 um
-fingers than to a 16 um device (Design failures, Tail current of the drawn
-slice).
+Each tail carries 20.3 uA from four 4 um fingers, twice the bias diode's two
+fingers of the same width. Narrow fingers carry less current per um than a
+wide device in the kit's model, so the diode and the tail use the same finger
+(Design failures, Tail current of the drawn slice).
 
 
 Area
 ----
 
 The slice is drawn and the controller is placed and routed. The slice's layout
-is 33.74 x 79.78 um (2,692 um2), with its MIM capacitors above the devices. The
+is 34.22 x 80.78 um (2,764 um2), with its MIM capacitors above the devices. The
 ladder and the bias have no layout yet, so the area of the converter below is an
-estimate. We take seven slices side by side (236 um wide), the controller's
+estimate. We take seven slices side by side (240 um wide), the controller's
 routed core, and a footprint for the ladder and the bias from their largest
 parts. The wiring between the
 blocks gets a channel along the slices for the ten lines that cross them and the
@@ -436,8 +437,8 @@ fourteen tap and output lines.
      - Area (um2)
      - Basis
    * - seven slices
-     - 18,844
-     - 7 x 2,692 um2, the drawn slice (Magic, ``layout/azflash_slice.tcl``)
+     - 19,348
+     - 7 x 2,764 um2, the drawn slice (Magic, ``layout/azflash_slice.tcl``)
    * - controller
      - 3,745
      - the core of the controller as the stock flow places and routes it
@@ -453,10 +454,10 @@ fourteen tap and output lines.
      - the two 25 x 27 um MIM decoupling capacitors of vcm side by side, with
        the bias devices below them, plus 3 um on each side for a substrate ring
    * - wiring between blocks
-     - 2,800
-     - about 24 lines at a 0.5 um pitch along the 236 um row of slices
+     - 2,900
+     - about 24 lines at a 0.5 um pitch along the 240 um row of slices
    * - converter
-     - about 29,000 (0.029 mm2)
+     - about 30,000 (0.030 mm2)
      - sum of the above
 
 .. image:: slice_layout.png
@@ -474,23 +475,26 @@ Runs
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` on a clean clone of commit ea8db38 with an empty HOME, which
+     - ``.ci/run`` on a clean clone of commit a0ded6a with an empty HOME, which
        runs ``signoff run`` on both configurations. The performance tables,
        the threshold, transfer and linearity plots and the figures of the
-       power, model and phase sections come from its run folders
+       power, model, phase and flow sections come from its run folders
        (``make datasheet``).
    * - raw
-     - ``make raw`` at commit f6ae7a6, 24 runs of the raw bench.
+     - ``signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot
+       --samples 8 -j 6 --out build/signoff/raw`` at commit a0ded6a, the
+       command of ``make raw`` with six runs at a time.
    * - az_slew
      - ``signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot``
-       on the extracted slices, before the reset gates of the controller.
+       at commit a0ded6a.
    * - reset_assert
      - ``signoff sim signoff/azflash.toml reset_assert --corner
-       tt,ss_cold,ff_hot`` at commit ed80bb6.
-   * - flow
-     - ``signoff sim signoff/azflash.toml flow --corner tt`` at commit e8f40a3,
-       which ``bash flow/route.sh`` runs; the CI run repeats it.
-   * - model
-     - ``signoff sim signoff/azflash.toml model --corner tt --samples 4`` and
-       ``--corner ss_cold --samples 2``, ``--corner ff_hot --samples 2`` at
-       commit 9e3a8c5, before the reset gates; the CI run repeats them.
+       tt,ss_cold,ff_hot`` at commit ed80bb6, before the tail and latch
+       changes of the slice, which left the switches that load the phase lines
+       as they were.
+   * - power split
+     - an operating point of the CI run's power deck, run outside the
+       repository, for the tail and bias currents.
+   * - nomm
+     - ``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
+       --samples 0`` at commit a0ded6a, the thresholds without mismatch.

@@ -177,8 +177,8 @@ otherwise.
        not serve, since it decides in the conversion that reset releases,
        which is always auto-zeroed: without mismatch at tt it gave -0.66 to
        -1.03 mV, the auto-zeroed thresholds. The raw worst error is 7.78,
-       6.84 and 8.72 mV at tt, ss_cold and ff_hot (``make raw``), and the
-       datasheet gives it for every threshold.
+       7.59 and 8.53 mV at tt, ss_cold and ff_hot (``make raw``'s command at
+       commit a0ded6a), and the datasheet gives it for every threshold.
    * - D4
      - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
        tt and ff_hot. The input plate still follows vin until ph_o falls, so a
@@ -189,8 +189,11 @@ otherwise.
        between ph_g falling and ph_o falling that keeps every code right is
        120 mV rising and 40 mV falling at tt, 80 and 40 mV at ss_cold, 160 and
        80 mV at ff_hot (``signoff sim signoff/azflash.toml az_slew --corner
-       tt,ss_cold,ff_hot``). No cheap change of circuit or timing was found, so
-       the datasheet states 40 mV as the input slew condition.
+       tt,ss_cold,ff_hot``). No cheap change of circuit or timing was found.
+       After the slice's tail and latch changes the same bench keeps 120 and
+       80 mV at tt, 80 and 80 mV at ss_cold and 160 and 80 mV at ff_hot (at
+       commit a0ded6a), so the datasheet states 80 mV as the input slew
+       condition.
      - Row ``settled_input`` (step bench): conversions at 0 V and at vdd, then
        at the centres of codes 3 and 4 with a settled input, give no wrong
        code.
@@ -250,8 +253,9 @@ thresholds --corner tt`` and ``--corner ss_cold`` against the clean-clone CI run
 of 5455fe0).
 
 For R2 of the first review, the gain in front of the latch printed by the noise
-bench at 125 C is 4.43 at tt, 4.64 at ss_cold and 4.17 at ff_hot on the
-extracted slice, against 6.26, 6.25 and 6.02 on the schematic. The extracted
-gates and latch inputs carry about 21 and 40 fF of wiring, which lowers both
-capacitive dividers. The noise row still holds with 0.26 mV rms at most
-(``signoff sim signoff/azflash.toml noise --corner tt,ss_cold,ff_hot``).
+bench at 125 C is 4.52 at tt, 4.76 at ss_cold and 4.24 at ff_hot on the
+extracted slice (clean-clone CI run of a0ded6a), against 5.69, 5.90 and 5.43 on
+the schematic (``signoff sim signoff/azflash.toml noise --corner
+tt,ss_cold,ff_hot --schematic`` at the same commit). The extracted gates and
+latch inputs carry about 21 and 40 fF of wiring, which lowers both capacitive
+dividers. The noise row holds with 0.24 mV rms at most on the extracted slice.

@@ -89,15 +89,13 @@ less than 0.002 LSB of DNL, and one with a threshold moved by 2 mV gives its
 Results
 -------
 
-The datasheet (Model) gives the figures of the sign-off run. Before the reset
-gates of the controller, ``signoff sim signoff/azflash.toml model --corner tt
---samples 4`` at commit 9e3a8c5 gave a worst agreement of 0.15 mV (seed 3) over
-the four seeds, with gains in front of the
-latch of 5.1 to 5.2 (alpha 0.69, A 5.0, beta 0.75). The transistor thresholds
-of that bench agree with the threshold bench's at the same seeds within one
-bisection step (0.19 mV; compared at seeds 1 to 3 with the clean-clone CI run of
-commit ec303d1), which shows that both draw the same mismatch. The long ramp gave a worst DNL of 0.43 LSB at tt
-(seed 4), 0.52 LSB at ss_cold (seed 2, ``--corner ss_cold --samples 2``) and
-0.27 LSB at ff_hot (seed 2), so the stretch row of 0.25 LSB is missed. The
-largest terms are the latch offsets, up to 16 mV at the latch input, or about
-3 mV at the input after the gain.
+The datasheet (Model) gives the figures of the sign-off run. In the clean-clone
+CI run of commit a0ded6a the worst agreement at tt was 0.115 mV (seed 3) over the
+four seeds, with gains in front of the latch of 5.34 to 5.43 (alpha 0.68, A 5.4 to 5.5,
+beta 0.72). The transistor thresholds of the model bench agree with the
+threshold bench's at seeds 1 to 4 within one bisection step (0.19 mV), which
+shows that both draw the same mismatch. The long ramp gave a worst DNL of
+0.18 LSB at tt (seed 2), 0.15 LSB at ss_cold (seed 2) and 0.20 LSB at ff_hot
+(seed 2), so the stretch row of 0.25 LSB is met. The largest terms are the
+latch offsets, up to 9 mV at the latch input, or about 2 mV at the input after
+the gain.
