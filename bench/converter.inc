@@ -1,6 +1,6 @@
 * Whole converter with its sources: supplies, references, clock and controls
 .param vdd=1.2 azen=1
-* KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
+* KLU solver, as in the threshold rig
 * These benches judge codes, not thresholds, so they run at reltol 3e-4, 1.5 times
 * faster than at 1e-4. The step bench at ss_cold gave the same eight codes at both, with
 * every valid edge within 10 ps.

@@ -1,7 +1,7 @@
 * azflash controller: reset asserted in the middle of every slot at both rates, whole converter
 .include ../spice/azflash.spice
 .param vdd=1.2
-* KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
+* KLU solver, as in the threshold rig
 .options klu
 
 vdd vdd 0 {vdd}

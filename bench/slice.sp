@@ -3,7 +3,7 @@
 .include ../spice/azflash_bias.spice
 .include ../build/ctrl/azflash_ctrl.spice
 .param vdd=1.2 vtest=0.600
-* KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
+* KLU solver, as in the threshold rig
 .options klu
 
 * supplies and references

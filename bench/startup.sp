@@ -1,7 +1,7 @@
 * azflash power-up: supplies, references and ibias from 0 V, reset held for 2 us
 .include ../spice/azflash.spice
 .param vdd=1.2 trst=2u
-* KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
+* KLU solver, as in the threshold rig
 * reltol 3e-4 as in the other whole-converter benches, which judge codes
 .options klu reltol=3e-4
 

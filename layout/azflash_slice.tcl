@@ -239,7 +239,7 @@ set nswitch_row {
 # The latch is mirrored about the centre, the A side (xa, ra, sa, qq) to
 # the left and the B side to the right, with drain and source swapped on the
 # right so that each device is the mirror image of its partner. The StrongARM
-# integrates a few mV on xa and xb against about 12 fF: a fF of difference
+# integrates a few mV on xa and xb against about 14 fF: a fF of difference
 # between the two sides gave tens of mV of latch offset. The input pair is
 # interleaved ABAB between dummies, which the mirror maps onto itself, and
 # the tail is split into one finger at each end of it.
