@@ -258,13 +258,12 @@ Threshold error
    :alt: threshold minus ideal of each slice at each corner, eight seeds
 
 The plot shows each threshold minus its ideal value at the threshold row's
-eight seeds and three corners. The worst are 1.59 mV at tt (seed 8), 1.22 mV at
-ss_cold (seed 5) and 1.97 mV at ff_hot (seed 8), against the specification's
-4 mV. Most thresholds sit slightly low: without mismatch they are 0.28 to
+eight seeds and three corners. The worst of each corner (in the table above)
+comes from seed 8 at tt and ff_hot and seed 5 at ss_cold. Most thresholds sit slightly low: without mismatch they are 0.28 to
 0.66 mV below their ideal values at tt, within 0.47 mV at ss_cold and 0.47 to
 0.84 mV below at ff_hot (run nomm).
-At 20 MS/s and ss_cold (the stretch row threshold_20ms) the worst is 2.53 mV
-(seed 2).
+At 20 MS/s and ss_cold (the stretch row threshold_20ms) the worst comes from
+seed 2.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +294,8 @@ The Python model builds each threshold from the slice's figures: the tap's
 error, the gain from vin to the latch input, the residue that auto-zero leaves
 there, and the latch offset, each measured on the threshold bench's own netlist
 at the same seed (the Model document gives the equations and the measurements).
-It agrees with the transistor thresholds of the same bench within
-0.115 mV (tt, seed 3, worst of four seeds), against the row's 1 mV. Its long ramp of 400,000 conversions with
+Its worst disagreement with the transistor thresholds of the same bench
+(model_agreement in the table above) is at tt seed 3. Its long ramp of 400,000 conversions with
 the measured noise gives the DNL and INL below at the worst run.
 
 .. image:: model_linearity.png
@@ -304,9 +303,7 @@ the measured noise gives the DNL and INL below at the worst run.
 
 The plot shows the worst of the model's eight runs, tt seed 4, with a DNL of
 0.21 LSB and an INL of 0.11 LSB. The row takes seeds 1 and 2 at each corner,
-whose worst DNL is 0.18 LSB at tt (seed 2), 0.15 LSB at ss_cold (seed 2) and
-0.20 LSB at ff_hot (seed 2), so the stretch row of 0.25 LSB is met at every
-corner. The latch offsets, up to 9 mV at the latch input or about 2 mV at vin
+and its worst comes from seed 2 at every corner. The latch offsets, up to 9 mV at the latch input or about 2 mV at vin
 after the gain, set most of it. At ff_hot the gain is lowest (4.1), which makes
 it the worst corner.
 

@@ -89,13 +89,9 @@ less than 0.002 LSB of DNL, and one with a threshold moved by 2 mV gives its
 Results
 -------
 
-The datasheet (Model) gives the figures of the sign-off run. In the clean-clone
-CI run of commit a0ded6a the worst agreement at tt was 0.115 mV (seed 3) over the
-four seeds, with gains in front of the latch of 5.34 to 5.43 (alpha 0.68, A 5.4 to 5.5,
-beta 0.72). The transistor thresholds of the model bench agree with the
-threshold bench's at seeds 1 to 4 within one bisection step (0.19 mV), which
-shows that both draw the same mismatch. The long ramp gave a worst DNL of
-0.18 LSB at tt (seed 2), 0.15 LSB at ss_cold (seed 2) and 0.20 LSB at ff_hot
-(seed 2), so the stretch row of 0.25 LSB is met. The largest terms are the
-latch offsets, up to 9 mV at the latch input, or about 2 mV at the input after
-the gain.
+The datasheet (Model) gives the agreement and the DNL of the sign-off run. In
+that run (the clean-clone CI run of commit a0ded6a) the gains in front of the
+latch at tt were 5.34 to 5.43 (alpha 0.68, A 5.4 to 5.5, beta 0.72). The
+transistor thresholds of the model bench agree with the threshold bench's at
+seeds 1 to 4 within one bisection step (0.19 mV), which shows that both draw the
+same mismatch.
