@@ -37,7 +37,10 @@ Items still open stand in `signoff/pending` with their reason.
 
 In that run the whole of `.ci/run` took 1723 s (29 minutes) on 8 cores, its
 sign-off 210.6 CPU-minutes (197.3 for the converter, 13.3 for the slice), and its
-longest bench run was the ramp at tt with 440 s. Both configurations end SIGNOFF
+longest bench run was the ramp at tt with 440 s. A later run with the same
+netlists and benches (commit b972b98) gave the same figures but took 2043 s and
+249.5 CPU-minutes, so the budgets of 30 minutes and about 200 CPU-minutes are not
+met with margin, which the pending list records. Both configurations end SIGNOFF
 PASS, and the three planted faults of the converter and the layout fault of the
 slice are caught.
 
