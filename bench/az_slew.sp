@@ -48,6 +48,7 @@ while run < 4
   reset
   save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
   tran 0.1n 67.5n 0 1n
+  rusage traniter trantime
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
   let q = vector(7)

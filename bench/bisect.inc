@@ -43,6 +43,8 @@ while step < steps
     save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
   end
   tran 0.1n $&tstop 0 $&tmax
+  * reset clears ngspice's counts, so each transient prints its own work
+  rusage traniter trantime
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
 

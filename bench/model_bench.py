@@ -41,6 +41,7 @@ def transient(alters):
         "option reltol = $&tolerance",
         f"save {probes} v(vdd) v(ph_l)",
         "tran 0.1n $&tstop 0 $&tmax",
+        "rusage traniter trantime",
         "let last = length(time) - 1",
         "let half = v(vdd)[last] / 2",
         "let v10 = 0.2 * half",

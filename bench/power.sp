@@ -6,6 +6,7 @@ vi vs 0 0.603
 .control
 save v(vdd) i(vdd) v(vrefp_s) i(vrp) v(vrefn_s) i(vrn)
 tran 0.1n 960n 0 1n
+rusage traniter trantime
 
 * eight conversions from the second one on
 let supply_p = -v(vdd) * i(vdd)

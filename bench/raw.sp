@@ -14,6 +14,7 @@ let tolerance = @vtol[dc]
 option reltol = $&tolerance
 save v(vdd) v(byp) v(ph_o)
 tran 0.1n $&tstop 0 $&tmax
+rusage traniter trantime
 meas tran byp_at_latch find v(byp) at=150n
 meas tran ph_o_top max v(ph_o) from=60n to=155n
 let bypass_v = byp_at_latch

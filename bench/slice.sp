@@ -55,6 +55,7 @@ while step < 6
   reset
   save v(q) v(vdd)
   tran 0.1n 67.5n 0 1n
+  rusage traniter trantime
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
   let level = v(q)[last]

@@ -33,6 +33,7 @@ xlv lv valid vdd_clk 0 sg13g2_inv_1
 .control
 save v(vdd) v(valid) v(code0) v(code1) v(code2) v(xadc.vcm)
 tran 0.1n 2240n 0 1n
+rusage traniter trantime
 
 * the first valid code, read as valid falls; vin = 0.603 V is code 4
 let half = v(vdd)[length(time) - 1] / 2
