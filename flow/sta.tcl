@@ -33,6 +33,8 @@ report_disabled_edges
 puts "end of disabled edges"
 
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "slew violations: [sta::max_slew_violation_count]"
+puts "capacitance violations: [sta::max_capacitance_violation_count]"
 
 puts "liberty: [file tail $::env(STA_LIBERTY)]"
 puts "worst setup slack: [format %.4f [worst_slack -max]] ns"

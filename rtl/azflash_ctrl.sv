@@ -130,7 +130,9 @@ endmodule
 // holding fast.
 // ph_a holds itself while the delayed ph_o is high, ph_b waits for the delayed ph_a,
 // and ph_o waits for the delayed ph_b, which also lets byp settle first when the
-// bypass turns on at the start of auto-zero. The latch carries the sampled bypass
+// bypass turns on at the start of auto-zero. ph_g, ph_o, ph_a and ph_b each drive
+// the seven slices through a buf_4, and every delayed copy is taken after that
+// driver, so the order holds on the lines that the slices see. The latch carries the sampled bypass
 // to the rising edge that starts auto-zero at 20 MS/s; the switch takes the
 // flip-flop directly while middle is high (slots 2-5 at 10 MS/s), and both its
 // inputs are equal whenever middle changes in operation.
@@ -158,6 +160,7 @@ module azflash_ctrl_phases (
   logic upper_n, half_n, reset;
   logic b_window, latch_n, equalise_n, short_n, fast_start_n;
   logic bypass_late, bypass_selected, a_hold_n, ph_o_delayed, ph_a_delayed, ph_b_delayed;
+  logic g_raw, o_raw, a_raw, b_raw;
 
   (* keep *) sg13g2_inv_1         upper_inverter (.Y(upper_n), .A(upper));
   (* keep *) sg13g2_inv_1         half_inverter  (.Y(half_n), .A(half));
@@ -175,7 +178,8 @@ module azflash_ctrl_phases (
   (* keep *) sg13g2_a21oi_1       e_decode       (.Y(ph_e), .A1(equalise_n), .A2(fast_start_n), .B1(reset));
   // slots 3-5
   (* keep *) sg13g2_o21ai_1       g_term         (.Y(short_n), .A1(upper), .A2(half_n), .B1(middle));
-  (* keep *) sg13g2_nand3_1       g_decode       (.Y(ph_g), .A(short_n), .B(fast_start_n), .C(rst_n));
+  (* keep *) sg13g2_nand3_1       g_decode       (.Y(g_raw), .A(short_n), .B(fast_start_n), .C(rst_n));
+  (* keep *) sg13g2_buf_4         g_driver       (.X(ph_g), .A(g_raw));
 
   // bypass
   (* keep *) sg13g2_dlhrq_1       bypass_latch   (.Q(bypass_late), .D(bypass_sampled), .GATE(clk), .RESET_B(rst_n));
@@ -183,12 +187,15 @@ module azflash_ctrl_phases (
   (* keep *) sg13g2_and2_1        bypass_gate    (.X(byp), .A(bypass_selected), .B(rst_n));
 
   // non-overlap
-  (* keep *) sg13g2_nor3_1        o_gate         (.Y(ph_o), .A(b_window), .B(byp), .C(ph_b_delayed));
+  (* keep *) sg13g2_nor3_1        o_gate         (.Y(o_raw), .A(b_window), .B(byp), .C(ph_b_delayed));
+  (* keep *) sg13g2_buf_4         o_driver       (.X(ph_o), .A(o_raw));
   (* keep *) sg13g2_dlygate4sd3_1 o_delay        (.X(ph_o_delayed), .A(ph_o));
   (* keep *) sg13g2_a21oi_1       a_hold         (.Y(a_hold_n), .A1(ph_a), .A2(ph_o_delayed), .B1(upper));
-  (* keep *) sg13g2_nor2_1        a_gate         (.Y(ph_a), .A(a_hold_n), .B(ph_b));
+  (* keep *) sg13g2_nor2_1        a_gate         (.Y(a_raw), .A(a_hold_n), .B(ph_b));
+  (* keep *) sg13g2_buf_4         a_driver       (.X(ph_a), .A(a_raw));
   (* keep *) sg13g2_dlygate4sd3_1 a_delay        (.X(ph_a_delayed), .A(ph_a));
-  (* keep *) sg13g2_nor2b_1       b_gate         (.Y(ph_b), .A(ph_a_delayed), .B_N(b_window));
+  (* keep *) sg13g2_nor2b_1       b_gate         (.Y(b_raw), .A(ph_a_delayed), .B_N(b_window));
+  (* keep *) sg13g2_buf_4         b_driver       (.X(ph_b), .A(b_raw));
   (* keep *) sg13g2_dlygate4sd1_1 b_delay        (.X(ph_b_delayed), .A(ph_b));
 
 endmodule

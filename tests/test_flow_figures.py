@@ -19,8 +19,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 # the logs of the flow's run kept as cases
 SLOW = CASES / "flow_sta_slow.log"
 FAST = CASES / "flow_sta_fast.log"
-SLOW_SETUP, SLOW_HOLD = 2.3994, 0.3063
-FAST_SETUP, FAST_HOLD = 5.4556, 0.1248
+SLOW_SETUP, SLOW_HOLD, SLOW_DRIVE = 2.3994, 0.3063, 2
+FAST_SETUP, FAST_HOLD, FAST_DRIVE = 5.4556, 0.1248, 0
 
 
 def run(*args):
@@ -108,9 +108,9 @@ def test_route_log_without_count_fails(tmp_path):
 
 def test_known_slacks_of_each_corner():
     assert flow_figures.sta_figures(SLOW.read_text()) == (
-        "sg13g2_stdcell_slow_1p08V_125C.lib", SLOW_SETUP, SLOW_HOLD)
+        "sg13g2_stdcell_slow_1p08V_125C.lib", SLOW_SETUP, SLOW_HOLD, SLOW_DRIVE)
     assert flow_figures.sta_figures(FAST.read_text()) == (
-        "sg13g2_stdcell_fast_1p32V_m40C.lib", FAST_SETUP, FAST_HOLD)
+        "sg13g2_stdcell_fast_1p32V_m40C.lib", FAST_SETUP, FAST_HOLD, FAST_DRIVE)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -118,7 +118,8 @@ def test_worst_of_the_corners(order):
     logs = [SLOW, FAST]
     result, values = figures(*[logs[index] for index in order])
     assert result.returncode == 0, result.stderr
-    assert values == {"violations": 0, "setup_slack_ns": SLOW_SETUP, "hold_slack_ns": FAST_HOLD}
+    assert values == {"violations": 0, "setup_slack_ns": SLOW_SETUP, "hold_slack_ns": FAST_HOLD,
+                      "drive_violations": SLOW_DRIVE + FAST_DRIVE}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -130,6 +131,17 @@ def test_worst_of_the_corners_swapped(tmp_path, order):
     assert result.returncode == 0, result.stderr
     assert values["setup_slack_ns"] == 0.5
     assert values["hold_slack_ns"] == -0.05
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_drive_violations_of_both_corners_add(tmp_path, order):
+    # slow: 2 slew pins; fast now 1 slew and 3 capacitance pins
+    fast = edited(tmp_path, FAST, "slew violations: 0\ncapacitance violations: 0",
+                  "slew violations: 1\ncapacitance violations: 3")
+    logs = [SLOW, fast]
+    result, values = figures(*[logs[index] for index in order])
+    assert result.returncode == 0, result.stderr
+    assert values["drive_violations"] == 6
 
 
 def test_one_liberty_twice_fails():
@@ -155,6 +167,10 @@ def test_missing_log_fails(tmp_path):
     ("Found 1 unannotated drivers.\n clkload0/X", "Found 2 unannotated drivers.\n clkload0/X\n _097_/Q"),
     ("Found 1 unannotated drivers.\n clkload0/X", "Found 1 unannotated drivers."),
     ("open outputs: clkload0/X", "open outputs:"),
+    ("slew violations: 0\n", ""),
+    ("capacitance violations: 0\n", ""),
+    ("capacitance violations: 0", "capacitance violations: -1"),
+    ("slew violations: 0", "slew violations: 0\nslew violations: 0"),
     ("Found 0 partially unannotated drivers.", "Found 1 partially unannotated drivers.\n fanout15/X"),
 ])
 def test_garbled_log_fails(tmp_path, old, new):

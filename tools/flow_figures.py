@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the controller's flow run: route violations and the worst slack of the STA logs."""
+"""Figures of the controller's flow run: route violations, the worst slack of the STA logs and
+their slew and capacitance violations."""
 
 import argparse
 import math
@@ -15,6 +16,7 @@ ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.")
 
 LIBERTY = re.compile(r"liberty: (\S+)$")
 SLACK = re.compile(r"worst (setup|hold) slack: (\S+) ns$")
+DRIVE = re.compile(r"(slew|capacitance) violations: (\S+)$")
 ANNOTATION = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers\.$")
 OPEN_OUTPUTS = re.compile(r"open outputs:(.*)$")
 EDGE = re.compile(r"(\S+) (\S+) (\S+) (.+)$")
@@ -126,10 +128,11 @@ def disabled_edges(lines):
 
 
 def sta_figures(log):
-    """Liberty name, worst setup and hold slack in ns of one STA log."""
+    """Liberty name, worst setup and hold slack in ns, and slew plus capacitance violations of one STA log."""
     lines = [line.rstrip() for line in log.splitlines()]
     liberty = None
     slack = {}
+    drive = {}
     unannotated = {}
     open_outputs = None
     for index, line in enumerate(lines):
@@ -143,6 +146,11 @@ def sta_figures(log):
                 slack[kind] = float(value)
             except ValueError as error:
                 raise FigureError(f"worst {kind} slack not a number: {value}") from error
+        elif match := DRIVE.match(line):
+            kind, value = match.groups()
+            if kind in drive or not value.isdigit():
+                raise FigureError(f"{kind} violations given twice or not a count: {line}")
+            drive[kind] = int(value)
         elif match := ANNOTATION.match(line):
             count, kind = int(match.group(1)), match.group(2)
             pins = lines[index + 1:index + 1 + count]
@@ -160,6 +168,10 @@ def sta_figures(log):
         if not math.isfinite(slack[kind]) or abs(slack[kind]) >= NO_PATH_NS:
             raise FigureError(f"worst {kind} slack {slack[kind]} ns: no constrained path")
 
+    for kind in ("slew", "capacitance"):
+        if kind not in drive:
+            raise FigureError(f"no count of {kind} violations")
+
     # Every driving pin must have the flow's parasitics; an output left open drives nothing.
     if len(unannotated) != 2 or open_outputs is None:
         raise FigureError("no parasitic annotation counts")
@@ -172,7 +184,7 @@ def sta_figures(log):
         if "loop" in reasons and "constraint" not in reasons:
             raise FigureError(f"the timer cut a loop at {instance} {source}->{sink}, which the SDC does not name")
 
-    return liberty, slack["setup"], slack["hold"]
+    return liberty, slack["setup"], slack["hold"], drive["slew"] + drive["capacitance"]
 
 
 def main(argv=None):
@@ -200,18 +212,19 @@ def main(argv=None):
                 corners.append(sta_figures(read(path)))
             except FigureError as error:
                 raise FigureError(f"{path}: {error}") from error
-        libraries = [liberty for liberty, _, _ in corners]
+        libraries = [liberty for liberty, *_ in corners]
         if len(set(libraries)) != len(libraries):
             raise FigureError(f"one Liberty read twice: {libraries}")
     except FigureError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
 
-    for liberty, setup, hold in corners:
-        print(f"{liberty}: setup {setup:.3f} ns, hold {hold:.3f} ns")
+    for liberty, setup, hold, drive in corners:
+        print(f"{liberty}: setup {setup:.3f} ns, hold {hold:.3f} ns, {drive} slew and capacitance violations")
     print(f"violations = {violations}")
-    print(f"setup_slack_ns = {min(setup for _, setup, _ in corners):.4f}")
-    print(f"hold_slack_ns = {min(hold for _, _, hold in corners):.4f}")
+    print(f"setup_slack_ns = {min(setup for _, setup, _, _ in corners):.4f}")
+    print(f"hold_slack_ns = {min(hold for _, _, hold, _ in corners):.4f}")
+    print(f"drive_violations = {sum(drive for *_, drive in corners)}")
     return 0
 
 
