@@ -130,9 +130,9 @@ endmodule
 // holding fast.
 // ph_a holds itself while the delayed ph_o is high, ph_b waits for the delayed ph_a,
 // and ph_o waits for the delayed ph_b, which also lets byp settle first when the
-// bypass turns on at the start of auto-zero. ph_g, ph_o, ph_a and ph_b each drive
-// the seven slices through a buf_4, and every delayed copy is taken after that
-// driver, so the order holds on the lines that the slices see. The latch carries the sampled bypass
+// bypass turns on at the start of auto-zero. Every phase but byp drives the seven
+// slices through a buffer after its decode, and each delayed copy is taken after
+// that buffer, so the order holds on the lines that the slices see. The latch carries the sampled bypass
 // to the rising edge that starts auto-zero at 20 MS/s; the switch takes the
 // flip-flop directly while middle is high (slots 2-5 at 10 MS/s), and both its
 // inputs are equal whenever middle changes in operation.
@@ -160,7 +160,7 @@ module azflash_ctrl_phases (
   logic upper_n, half_n, reset;
   logic b_window, latch_n, equalise_n, short_n, fast_start_n;
   logic bypass_late, bypass_selected, a_hold_n, ph_o_delayed, ph_a_delayed, ph_b_delayed;
-  logic g_raw, o_raw, a_raw, b_raw;
+  logic l_raw, e_raw, g_raw, o_raw, a_raw, b_raw;
 
   (* keep *) sg13g2_inv_1         upper_inverter (.Y(upper_n), .A(upper));
   (* keep *) sg13g2_inv_1         half_inverter  (.Y(half_n), .A(half));
@@ -170,12 +170,14 @@ module azflash_ctrl_phases (
   (* keep *) sg13g2_a21oi_1       b_decode       (.Y(b_window), .A1(middle), .A2(half_n), .B1(upper));
   // slot 2, fast 1
   (* keep *) sg13g2_o21ai_1       l_term         (.Y(latch_n), .A1(middle), .A2(fast), .B1(half));
-  (* keep *) sg13g2_nor3_2        l_decode       (.Y(ph_l), .A(reset), .B(upper), .C(latch_n));
+  (* keep *) sg13g2_nor3_1        l_decode       (.Y(l_raw), .A(reset), .B(upper), .C(latch_n));
+  (* keep *) sg13g2_buf_4         l_driver       (.X(ph_l), .A(l_raw));
   // fast 2
   (* keep *) sg13g2_nand3_1       fast_term      (.Y(fast_start_n), .A(fast), .B(upper), .C(half));
   // slot 3
   (* keep *) sg13g2_nand3_1       e_term         (.Y(equalise_n), .A(middle), .B(upper_n), .C(half_n));
-  (* keep *) sg13g2_a21oi_1       e_decode       (.Y(ph_e), .A1(equalise_n), .A2(fast_start_n), .B1(reset));
+  (* keep *) sg13g2_a21oi_1       e_decode       (.Y(e_raw), .A1(equalise_n), .A2(fast_start_n), .B1(reset));
+  (* keep *) sg13g2_buf_2         e_driver       (.X(ph_e), .A(e_raw));
   // slots 3-5
   (* keep *) sg13g2_o21ai_1       g_term         (.Y(short_n), .A1(upper), .A2(half_n), .B1(middle));
   (* keep *) sg13g2_nand3_1       g_decode       (.Y(g_raw), .A(short_n), .B(fast_start_n), .C(rst_n));

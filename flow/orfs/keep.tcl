@@ -9,8 +9,8 @@ set stage {}
 foreach inst [[ord::get_db_block] getInsts] {
     if {[string match phases.* [$inst getName]]} { lappend stage $inst }
 }
-if {[llength $stage] != 25} {
-    error "expected the 25 cells of the phase stage, found [llength $stage]"
+if {[llength $stage] != 27} {
+    error "expected the 27 cells of the phase stage, found [llength $stage]"
 }
 
 # The resizer stops when a buffer it adds would have to drive one of the stage's pins. So each
