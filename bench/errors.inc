@@ -9,4 +9,4 @@ let t6_mv = error[5]
 let t7_mv = error[6]
 let error_mv = vecmax(abs(error))
 print t1_mv t2_mv t3_mv t4_mv t5_mv t6_mv t7_mv
-print error_mv undecided
+print error_mv undecided widened

@@ -23,8 +23,8 @@ FAILURES = ("error", "timestep too small", "aborted", "no such vector", "no conv
 GAIN_STEP = 2e-3       # vin either side of the ideal tap in the gain runs
 PROBE_SPAN = 2.0       # half range of the latch probes' differential step, V
 PROBE_STEPS = 7
-SEARCH_SPAN = 6e-3     # as the threshold bench
-SEARCH_STEPS = 6
+SEARCH_SPAN = 3e-3     # as the threshold bench
+SEARCH_STEPS = 5
 RAMP_SAMPLES = 400_000
 RAMP_SEED = 1
 

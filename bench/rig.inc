@@ -4,7 +4,9 @@
 .param tjump=1 far1={v1} far2={v2} far3={v3} far4={v4} far5={v5} far6={v6} far7={v7}
 
 * KLU, the sparse solver for circuits of this size, 1.2 times faster than the default
-.options klu
+* The truncation-error control rejected a quarter of the timepoints at its default trtol of
+* 7, so it runs at 15.
+.options klu trtol=15
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -55,7 +57,9 @@ xl7 ql7 q7 vdd 0 sg13g2_inv_1
 * phases, and they doubled the time of a search.
 * The reset state is slot 4 of auto-zero. A short slot 5 (3 to 5.5 ns) lets ph_g fall
 * at 5.5 ns, and from there the slots are 12.5 ns: slot 0 starts at 30.5 ns, the usual
-* 25 ns after ph_g falls, and the latch fires at 55.5 ns.
+* 25 ns after ph_g falls, and the latch fires at 55.5 ns. The transient ends 12 ns later,
+* because an end 4.5 ns after the latch caught q still moving at tt and not yet moving
+* at ss_cold.
 vclk clk_s 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 5.5n 0 5.6n {vdd} 18n {vdd} 18.1n 0 30.5n 0 30.6n {vdd} r=5.6n)
 xck clk clk_s vdd 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 0.5n 0 0.7n {vdd})

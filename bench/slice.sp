@@ -3,8 +3,8 @@
 .include ../spice/azflash_bias.spice
 .include ../build/ctrl/azflash_ctrl.spice
 .param vdd=1.2 vtest=0.600
-* KLU solver, as in the threshold rig
-.options klu
+* KLU solver and trtol, as in the threshold rig
+.options klu trtol=15
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -1,20 +1,18 @@
 * Threshold search at each pair of temps and vdds, keeping each threshold's span.
 let top = ideal - 1
 let bottom = ideal + 1
-* The first condition searches the whole window, the others 3 mV around its thresholds.
+* The first condition searches 3 mV around the ideal thresholds, the others 3 mV around
+* the first's, each widening where it must.
 let condition = 0
 while condition < length(temps)
   let temp_now = temps[condition]
   let vdd_now = vdds[condition]
-  if condition = 0
-    let centre = ideal
-    let span = 6m
-    let steps = 6
-  else
+  let centre = ideal
+  if condition > 0
     let centre = first
-    let span = 3m
-    let steps = 5
   end
+  let span = 3m
+  let steps = 5
 .include bisect.inc
   if condition = 0
     let first = found

@@ -9,8 +9,8 @@
 .control
 let ideal = 0.576 + 8m * vector(7)
 let centre = ideal
-let span = 6m
-let steps = 6
+let span = 3m
+let steps = 5
 let temp_now = -999
 let vdd_now = 0
 let edge = 2

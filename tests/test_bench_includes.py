@@ -9,7 +9,8 @@ import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 IDEAL = [0.576 + 0.008 * k for k in range(7)]
-RESOLUTION_MV = 12 / 2**7
+# half a step of the search: a 6 mV window in five steps
+RESOLUTION_MV = 6 / 2**6
 
 
 def comparators(offsets_mv, slopes_mv_per_v=None, drifts_uv_per_k=None, stuck=()):
@@ -58,7 +59,7 @@ def run(path):
 
 
 def thresholds(tmp_path, circuit):
-    control = ("let centre = ideal\nlet span = 6m\nlet steps = 6\nlet temp_now = -999\nlet vdd_now = 0\n"
+    control = ("let centre = ideal\nlet span = 3m\nlet steps = 5\nlet temp_now = -999\nlet vdd_now = 0\n"
                f".include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc")
     return run(deck(tmp_path, circuit, control))
 
@@ -81,19 +82,48 @@ def test_worst_error_is_largest_magnitude_in_either_order(tmp_path, offsets, wor
     assert figures["error_mv"] == pytest.approx(worst, abs=RESOLUTION_MV), log
 
 
+def test_each_threshold_found_within_resolution_inside_window_widens_nothing(tmp_path):
+    figures, log = thresholds(tmp_path, comparators([2.7, -2.7, 0, 0, 0, 0, 0.1]))
+    assert figures["t1_mv"] == pytest.approx(2.7, abs=RESOLUTION_MV), log
+    assert figures["t2_mv"] == pytest.approx(-2.7, abs=RESOLUTION_MV)
+    assert figures["widened"] == 0
+
+
+@pytest.mark.parametrize("offsets", [
+    [4.2, 0.3, 0, 0, 0, -5.1, 0],
+    [0, -5.1, 0, 0, 0, 0.3, 4.2],
+])
+def test_threshold_beyond_first_window_is_found(tmp_path, offsets):
+    figures, log = thresholds(tmp_path, comparators(offsets))
+    for k, offset in enumerate(offsets):
+        assert figures[f"t{k + 1}_mv"] == pytest.approx(offset, abs=RESOLUTION_MV), log
+    assert figures["widened"] == 2
+    assert figures["error_mv"] == pytest.approx(5.1, abs=RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("offset", [2.95, -2.95, 3.05, -3.05])
+def test_threshold_at_the_first_window_end(tmp_path, offset):
+    figures, log = thresholds(tmp_path, comparators([offset, 0, 0, 0, 0, 0, 0]))
+    assert figures["t1_mv"] == pytest.approx(offset, abs=RESOLUTION_MV), log
+
+
 def test_threshold_outside_window_reads_above_limit(tmp_path):
+    # the widened window ends 5.81 mV from the ideal tap, so the search reads 5.72 mV
     figures, log = thresholds(tmp_path, comparators([9.0, 0, 0, 0, 0, 0, -12.0]))
-    assert figures["t1_mv"] > 5.9 and figures["t7_mv"] < -5.9, log
+    assert figures["t1_mv"] == pytest.approx(5.72, abs=0.01), log
+    assert figures["t7_mv"] == pytest.approx(-5.72, abs=0.01)
     assert figures["error_mv"] > 4
 
 
 def test_undecided_output_is_counted(tmp_path):
+    # a stuck slice never leaves the window's upper end: five steps, then four widened
     figures, log = thresholds(tmp_path, comparators([0] * 7, stuck=[3]))
-    assert figures["undecided"] == 6, log
+    assert figures["undecided"] == 9, log
+    assert figures["widened"] == 1
 
 
 def test_missing_ideal_fails(tmp_path):
-    control = ("let centre = ideal\nlet span = 6m\nlet steps = 6\nlet temp_now = -999\nlet vdd_now = 0\n"
+    control = ("let centre = ideal\nlet span = 3m\nlet steps = 5\nlet temp_now = -999\nlet vdd_now = 0\n"
                f".include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc")
     path = deck(tmp_path, comparators([0] * 7), control)
     path.write_text(path.read_text().replace("let ideal = 0.576 + 8m * vector(7)\n", ""))
@@ -118,12 +148,12 @@ def test_supply_span_is_worst_slice(tmp_path, slopes, span):
     assert figures["shift_mv"] == pytest.approx(span, abs=2 * RESOLUTION_MV), log
 
 
-def test_supply_span_beyond_later_window_reads_above_limit(tmp_path):
-    # 4.8 mV of shift runs out of the 3 mV window around the first thresholds
+def test_supply_span_beyond_later_window_is_found(tmp_path):
+    # 4.8 mV of shift runs out of the 3 mV window around the first thresholds, which widens
     conditions = "compose vdds values 1.08 1.2 1.32\nlet temps = 0 * vdds - 999"
     slopes = [0, 0, 20, 0, 0, 0, 0]
     figures, log = sweep(tmp_path, comparators([0.5] * 7, slopes_mv_per_v=slopes), conditions)
-    assert 2.5 < figures["shift_mv"] < 3.5, log
+    assert figures["shift_mv"] == pytest.approx(4.8, abs=2 * RESOLUTION_MV), log
 
 
 def test_temperature_span(tmp_path):
