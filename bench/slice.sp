@@ -3,8 +3,10 @@
 .include ../spice/azflash_bias.spice
 .include ../build/ctrl/azflash_ctrl.spice
 .param vdd=1.2 vtest=0.600
-* KLU solver and trtol, as in the threshold rig
-.options klu trtol=15
+* KLU solver, as in the threshold rig
+* trtol 15, which the rig uses, stopped one search at ss_cold with 'Timestep too small' on
+* the ladder tap once the phase lines carried the six other slices, so the slice keeps 7.
+.options klu
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -33,14 +35,15 @@ vaz az_en 0 {vdd}
 vrate rate 0 0
 xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_timing
 
-* phase lines: wire to the slice
-cwb ph_b 0 40f
-cwl ph_l 0 40f
-cwe ph_e 0 40f
-cwg ph_g 0 40f
-cwo ph_o 0 40f
-cwa ph_a 0 40f
-cwy byp 0 40f
+* phase lines: 40 fF of wire along the row and the six other slices, taken as the largest
+* charge per volt of one extracted slice over the three corners (phase_load bench), times six
+cwb ph_b 0 180f
+cwl ph_l 0 165f
+cwe ph_e 0 135f
+cwg ph_g 0 165f
+cwo ph_o 0 160f
+cwa ph_a 0 165f
+cwy byp 0 140f
 
 .control
 * Bisection over 12 mV around the tap, one conversion a step, 0.19 mV at the end
@@ -48,16 +51,41 @@ let ideal = 0.600
 let lo = ideal - 6m
 let hi = ideal + 6m
 let undecided = 0
+let oa_gap_ns = 0
+let ab_gap_ns = 0
+let slowest_edge_ns = 0
 let step = 0
 while step < 6
   let mid = (lo + hi) / 2
   alterparam vtest = $&mid
   reset
-  save v(q) v(vdd)
+  save v(q) v(vdd) v(ph_o) v(ph_a) v(ph_b) v(ph_g) v(ph_l)
   tran 0.1n 67.5n 0 1n
   rusage traniter trantime
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
+
+  * gaps and edges at the end of auto-zero, as the threshold rig prints them
+  if step = 0
+    let v10 = 0.2 * half
+    let v90 = 1.8 * half
+    meas tran oa_gap trig v(ph_o) val=$&half fall=1 targ v(ph_a) val=$&half fall=1
+    meas tran ab_gap trig v(ph_a) val=$&half fall=1 targ v(ph_b) val=$&half rise=1
+    meas tran g_edge trig v(ph_g) val=$&v90 fall=1 targ v(ph_g) val=$&v10 fall=1
+    meas tran o_edge trig v(ph_o) val=$&v90 fall=1 targ v(ph_o) val=$&v10 fall=1
+    meas tran a_edge trig v(ph_a) val=$&v90 fall=1 targ v(ph_a) val=$&v10 fall=1
+    meas tran b_edge trig v(ph_b) val=$&v10 rise=1 targ v(ph_b) val=$&v90 rise=1
+    meas tran l_edge trig v(ph_l) val=$&v10 rise=1 targ v(ph_l) val=$&v90 rise=1
+    let oa_gap_ns = oa_gap * 1e9
+    let ab_gap_ns = ab_gap * 1e9
+    let edges = vector(5)
+    let edges[0] = g_edge
+    let edges[1] = o_edge
+    let edges[2] = a_edge
+    let edges[3] = b_edge
+    let edges[4] = l_edge
+    let slowest_edge_ns = vecmax(edges) * 1e9
+  end
   let level = v(q)[last]
   if abs(level - half) lt (0.6 * half)
     let undecided = undecided + 1
@@ -72,6 +100,7 @@ while step < 6
 end
 let threshold_mv = ((lo + hi) / 2 - ideal) * 1000
 let error_mv = abs(threshold_mv)
+print oa_gap_ns ab_gap_ns slowest_edge_ns
 print threshold_mv error_mv undecided
 .endc
 .end
