@@ -22,30 +22,51 @@ LAYERS = {
     "NWell": (31, 0),
     "PWell": (46, 0),
     "PWell:block": (46, 21),
+    "MIM": (36, 0),
     "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
     "TopMetal2": (134, 0),
 }
+
+# a vss pad away from everything else, so that every layout has the label
+GROUND = [("Metal1", -60, -60, -59.8, -59.8), ("Metal1.text", "vss", -59.9, -59.9)]
 
 
 # Drawing and running
 
-def write_gds(tmp_path, shapes, sub_shapes=()):
-    """Shapes are (layer, left, bottom, right, top) in um; sub_shapes go into a placed subcell."""
+def draw(layout, cell, shapes):
+    """Shapes are (layer, left, bottom, right, top) in um, or (text layer, text, x, y)."""
+    for layer, *values in shapes:
+        target = cell.shapes(layout.layer(*LAYERS[layer]))
+        if layer.endswith(".text"):
+            text, x, y = values
+            target.insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        else:
+            target.insert(db.DBox(*values))
+
+
+def write_gds(tmp_path, shapes, sub_shapes=(), ground=True):
+    """sub_shapes go into a placed subcell."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
-    cells = [(top, shapes)]
+    draw(layout, top, [*shapes, *(GROUND if ground else [])])
     if sub_shapes:
         sub = layout.create_cell("SUB")
         top.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(db.DVector(0, 0))))
-        cells.append((sub, sub_shapes))
-    for cell, boxes in cells:
-        for layer, *box in boxes:
-            cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
+        draw(layout, sub, sub_shapes)
     path = tmp_path / "case.gds"
     layout.write(str(path))
     return path
@@ -63,12 +84,25 @@ def counts(tmp_path, shapes, sub_shapes=()):
     return int(figures["lub_violations"]), int(figures["wide_spacing_violations"])
 
 
-def tie(left=0.0, bottom=0.0, contact=True):
+def tie(left=0.0, bottom=0.0, contact=True, net="vss"):
+    """A p+ tie with a Metal1 pad on its contact, the pad labelled `net` unless None."""
     shapes = [("Activ", left, bottom, left + 1, bottom + 1),
-              ("pSD", left - 0.1, bottom - 0.1, left + 1.1, bottom + 1.1)]
+              ("pSD", left - 0.1, bottom - 0.1, left + 1.1, bottom + 1.1),
+              ("Metal1", left + 0.2, bottom + 0.2, left + 0.8, bottom + 0.8)]
     if contact:
         shapes.append(("Cont", left + 0.42, bottom + 0.42, left + 0.58, bottom + 0.58))
+    if net:
+        shapes.append(("Metal1.text", net, left + 0.5, bottom + 0.5))
     return shapes
+
+
+def strap(cut=False):
+    """Metal1 from the pad of tie() to a vss pad 10 um to its left, cut in the middle if asked."""
+    if cut:
+        lines = [("Metal1", -10, 0.2, -5.1, 0.8), ("Metal1", -4.9, 0.2, 0.8, 0.8)]
+    else:
+        lines = [("Metal1", -10, 0.2, 0.8, 0.8)]
+    return lines + [("Metal1.text", "vss", -9.5, 0.5)]
 
 
 def nplus_reaching(distance, side):
@@ -146,7 +180,50 @@ def test_lub_implants(tmp_path, implants, expected):
 
 
 def test_lub_tie_in_subcell(tmp_path):
-    assert counts(tmp_path, nplus_reaching(19.9, "right"), sub_shapes=tie()) == (0, 0)
+    label = [("Metal1.text", "vss", 0.5, 0.5)]
+    assert counts(tmp_path, nplus_reaching(19.9, "right") + label, sub_shapes=tie(net=None)) == (0, 0)
+
+
+def test_lub_label_in_subcell_names_no_top_net(tmp_path):
+    assert counts(tmp_path, nplus_reaching(5, "right"), sub_shapes=tie()) == (1, 0)
+
+
+# Ties count on vss only
+
+@pytest.mark.parametrize("cut, expected", [(False, 0), (True, 1)])
+def test_lub_tie_strapped_to_vss(tmp_path, cut, expected):
+    assert counts(tmp_path, tie(net=None) + strap(cut) + nplus_reaching(5, "right")) == (expected, 0)
+
+
+def test_lub_floating_tie_is_listed(tmp_path):
+    done = run(write_gds(tmp_path, tie(net=None) + strap(cut=True)))
+    assert done.returncode == 0, done.stderr
+    assert "lub_violations = 0" in done.stdout
+    assert "p+ not on vss" in done.stdout
+
+
+def test_lub_tie_on_another_net(tmp_path):
+    assert counts(tmp_path, tie(net="vdd") + nplus_reaching(5, "right")) == (1, 0)
+
+
+@pytest.mark.parametrize("via, expected", [(True, 0), (False, 1)])
+def test_lub_tie_through_via(tmp_path, via, expected):
+    above = [("Metal2", 0.2, 0.2, 0.8, 0.8), ("Metal2.text", "vss", 0.5, 0.5)]
+    if via:
+        above.append(("Via1", 0.41, 0.41, 0.59, 0.59))
+    assert counts(tmp_path, tie(net=None) + above + nplus_reaching(5, "right")) == (expected, 0)
+
+
+@pytest.mark.parametrize("mim, expected", [(False, 0), (True, 1)])
+def test_lub_tie_through_stack_to_top_metal(tmp_path, mim, expected):
+    layers = ["Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+    stack = [(layer, 0.2, 0.2, 0.8, 0.8) for layer in layers]
+    stack.append(("TopMetal1.text", "vss", 0.5, 0.5))
+    if mim:
+        # TopVia1 over MIM lands on the capacitor's top plate, not on Metal5
+        stack.append(("MIM", 0, 0, 1, 1))
+    shapes = tie(net=None) + stack + nplus_reaching(5, "right")
+    assert counts(tmp_path, shapes) == (expected, 0)
 
 
 # Metal1 and Metal2 to Metal5 beside wide lines
@@ -263,11 +340,19 @@ def test_truncated_file(tmp_path):
     assert_fails(run(path))
 
 
+@pytest.mark.parametrize("labels", [[], [("Metal1.text", "vdd", 0.5, 0.5)], [("Metal1.text", "vss", 30, 30)]],
+                         ids=["none", "vdd", "off_metal"])
+def test_without_vss_label(tmp_path, labels):
+    path = write_gds(tmp_path, tie(net=None) + labels + nplus_reaching(5, "right"), ground=False)
+    done = run(path)
+    assert_fails(done)
+    assert "vss" in done.stderr
+
+
 def two_top_cells(tmp_path):
     layout = db.Layout()
     for name in ("A", "B"):
-        cell = layout.create_cell(name)
-        cell.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(0, 0, 1, 1))
+        draw(layout, layout.create_cell(name), [("Activ", 0, 0, 1, 1), *GROUND])
     path = tmp_path / "two.gds"
     layout.write(str(path))
     return path

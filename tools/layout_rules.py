@@ -17,6 +17,7 @@ PSD = (14, 0)
 IND = (27, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+MIM = (36, 0)
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -25,6 +26,26 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
+
+# conducting layers from the contact up, each touching the next
+STACK = [
+    ("Cont", CONT),
+    ("Metal1", (8, 0)),
+    ("Via1", (19, 0)),
+    ("Metal2", (10, 0)),
+    ("Via2", (29, 0)),
+    ("Metal3", (30, 0)),
+    ("Via3", (49, 0)),
+    ("Metal4", (50, 0)),
+    ("Via4", (66, 0)),
+    ("Metal5", (67, 0)),
+    ("TopVia1", (125, 0)),
+    ("TopMetal1", (126, 0)),
+    ("TopVia2", (133, 0)),
+    ("TopMetal2", (134, 0)),
+]
+TEXT = 25
+VSS = "vss"
 
 TIE_REACH = 20.0
 CIRCLE_POINTS = 256
@@ -96,6 +117,49 @@ def disc(radius):
     return db.Polygon(points)
 
 
+def top_labels(layout, top, layer):
+    index = layout.find_layer(layer[0], TEXT)
+    if index is None:
+        return db.Texts()
+    shapes = top.begin_shapes_rec(index)
+    shapes.max_depth = 0
+    return db.Texts(shapes)
+
+
+def on_vss(layout, top, ties):
+    # The substrate is left out, because through it every tie would reach vss, as it
+    # does in the kit's LVS. Only the top cell's labels name nets, since the device cells'
+    # own D, S and G labels would rename the nets they sit on.
+    nets = db.LayoutToNetlist(top.name, layout.dbu)
+    nets.register(ties, "ties")
+    nets.connect(ties)
+    below = ties
+    for name, layer in STACK:
+        shapes = region(layout, top, layer)
+        if name == "TopVia1":
+            # over MIM it lands on the capacitor's top plate, not on Metal5
+            shapes -= region(layout, top, MIM)
+        nets.register(shapes, name)
+        nets.connect(shapes)
+        nets.connect(below, shapes)
+        if "Metal" in name:
+            labels = top_labels(layout, top, layer)
+            nets.register(labels, name + ".text")
+            nets.connect(shapes, labels)
+        below = shapes
+    nets.extract_netlist()
+
+    # a net with more than one label is named by all of them, comma-separated
+    circuit = nets.netlist().circuit_by_name(top.name)
+    grounds = [net for net in circuit.each_net() if VSS in (net.name or "").split(",")]
+    if not grounds:
+        raise LayoutError(f"cell {top.name} has no {VSS} label on a metal")
+    found = db.Region()
+    for net in grounds:
+        found += nets.shapes_of_net(net, ties)
+    return found.merged()
+
+
 def latchup(layout, top):
     um = 1 / layout.dbu
     activ = region(layout, top, ACTIV)
@@ -108,11 +172,13 @@ def latchup(layout, top):
     nplus = (activ - psd - region(layout, top, NSD_BLOCK) - well).merged()
     pplus = (activ & psd) - well
 
-    # contacted ties and their reach
-    ties = pplus.merged().overlapping(region(layout, top, CONT))
+    # ties on vss and their reach
+    pplus.merge()
+    ties = on_vss(layout, top, pplus)
+    floating = pplus.overlapping(region(layout, top, CONT)) - ties
     reach = ties.minkowski_sum(disc(TIE_REACH * um)).merged()
 
-    return list(nplus.overlapping(nplus - reach).each())
+    return list(nplus.overlapping(nplus - reach).each()), list(floating.each())
 
 
 def wide_spacing(layout, top):
@@ -179,10 +245,10 @@ def main():
     try:
         top_name = subcircuit_name(args.netlist) if args.netlist else args.top
         layout, top = load(args.gds, top_name)
+        lub, floating = latchup(layout, top)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
-    lub = latchup(layout, top)
     wide = wide_spacing(layout, top)
     dbu = layout.dbu
 
@@ -190,8 +256,10 @@ def main():
     print(f"lub_violations = {len(lub)}")
     print(f"wide_spacing_violations = {len(wide)}")
     print(f"# cell {top.name}")
-    report([f"LU.b N+ Activ partly beyond {TIE_REACH:g} um of any tie, {where(area.bbox(), dbu)}"
+    report([f"LU.b N+ Activ partly beyond {TIE_REACH:g} um of any {VSS} tie, {where(area.bbox(), dbu)}"
             for area in lub], LIST_LIMIT)
+    report([f"LU.b contacted p+ not on {VSS}, not counted as a tie, {where(tie.bbox(), dbu)}"
+            for tie in floating], LIST_LIMIT)
     report([f"{'/'.join(names)} {name} space {closest:.3f} um at {where(box, dbu)}"
             for name, names, closest, box in wide], LIST_LIMIT)
     return 0
