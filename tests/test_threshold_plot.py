@@ -182,3 +182,58 @@ def test_strange_folder(tmp_path):
 def test_absent_corner(tmp_path):
     root = write_runs(tmp_path, {"tt_sample_1": TT1})
     assert_fails(run(root, "--corners", "tt,nocorner"), "no run at nocorner")
+
+
+# Spread over the samples, and one bench beside another
+
+def test_spread_of_a_corner_by_hand(tmp_path):
+    root = write_runs(tmp_path, {"tt_sample_1": TT1, "tt_sample_2": TT2, "tt": [5.0] * 7})
+    text = output(root, "--limit", "4")
+    values = TT1 + TT2
+    mean = sum(values) / 14
+    deviation = (sum((value - mean) ** 2 for value in values) / 13) ** 0.5
+    match = re.search(r"^tt: 14 thresholds, mean (\S+) mV, standard deviation (\S+) mV, "
+                      r"limit (\S+) standard deviations from the mean$", text, re.MULTILINE)
+    assert match, text
+    assert float(match.group(1)) == pytest.approx(mean, abs=5e-4)
+    assert float(match.group(2)) == pytest.approx(deviation, abs=5e-4)
+    assert float(match.group(3)) == pytest.approx((4 - abs(mean)) / deviation, abs=0.05)
+    # by hand: mean +0.026 mV, deviation 1.569 mV, 2.53 standard deviations
+    assert float(match.group(1)) == pytest.approx(0.026, abs=0.001)
+    assert float(match.group(2)) == pytest.approx(1.569, abs=0.001)
+    assert float(match.group(3)) == pytest.approx(2.53, abs=0.05)
+
+
+def test_spread_takes_the_nearer_limit(tmp_path):
+    # every error 1.5 mV low: the lower limit is nearer
+    low = [value - 1.5 for value in TT1]
+    root = write_runs(tmp_path, {"tt_sample_1": low, "tt_sample_2": [value - 1.5 for value in TT2]})
+    text = output(root, "--limit", "4")
+    match = re.search(r"mean (\S+) mV, standard deviation (\S+) mV, limit (\S+) standard", text)
+    mean, deviation, sigmas = (float(value) for value in match.groups())
+    assert mean == pytest.approx(0.0257 - 1.5, abs=5e-4)
+    assert sigmas == pytest.approx((4 - 1.4743) / deviation, abs=0.05)
+
+
+def test_no_spread_without_mismatch(tmp_path):
+    root = write_runs(tmp_path, {"tt": TT1})
+    assert "standard deviation" not in output(root, "--limit", "4")
+
+
+def test_beside_gives_each_difference_and_the_largest(tmp_path):
+    write_runs(tmp_path, {"tt_sample_1": TT1, "ff_hot_sample_1": FF1}, bench="thresholds")
+    shifted = [value + 0.19 for value in TT1]
+    shifted[3] -= 0.56
+    write_runs(tmp_path, {"tt_sample_1": shifted, "ff_hot_sample_1": FF1}, bench="thresholds_normal")
+    text = output(tmp_path, "--bench", "thresholds_normal", "--beside", "thresholds", "--corners", "tt,ff_hot")
+    assert re.search(r"^tt 1 \+0.19 \+0.19 \+0.19 -0.37 \+0.19 \+0.19 \+0.19 0.37$", text, re.MULTILINE), text
+    assert "tt: largest difference 0.37 mV" in text
+    assert "ff_hot: largest difference 0.00 mV" in text
+
+
+def test_beside_without_the_same_sample_fails(tmp_path):
+    write_runs(tmp_path, {"tt_sample_1": TT1}, bench="thresholds")
+    write_runs(tmp_path, {"tt_sample_2": TT1}, bench="thresholds_normal")
+    done = run(tmp_path, "--bench", "thresholds_normal", "--beside", "thresholds")
+    assert done.returncode != 0
+    assert "sample 2" in done.stderr

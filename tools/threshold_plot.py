@@ -116,7 +116,37 @@ def corner_summary(runs, corner):
     }
 
 
-def table(runs, corners):
+def spread(runs, corner, limit=None):
+    """Mean and standard deviation (n - 1) of every threshold error of a corner's samples, and
+    how many standard deviations the nearer limit lies from the mean."""
+    errors = [value for run in runs if run.corner == corner and run.sample > 0 for value in run.errors_mv]
+    if len(errors) < 2:
+        raise RunError(f"{corner}: fewer than two thresholds with mismatch")
+    mean = sum(errors) / len(errors)
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in errors) / (len(errors) - 1))
+    sigmas = (limit - abs(mean)) / deviation if limit and deviation > 0 else None
+    return len(errors), mean, deviation, sigmas
+
+
+def beside(runs, others, corners):
+    """Each run's thresholds minus those of the other bench's run at the same corner and sample."""
+    lines = ["corner sample " + " ".join(f"d{k}_mv" for k in range(1, SLICES + 1)) + " largest_mv"]
+    for corner in corners:
+        largest = 0.0
+        for run in sorted((run for run in runs if run.corner == corner), key=lambda run: run.sample):
+            match = [other for other in others if (other.corner, other.sample) == (run.corner, run.sample)]
+            if not match:
+                raise RunError(f"no run of the other bench at {corner} sample {run.sample}")
+            differences = [mine - theirs for mine, theirs in zip(run.errors_mv, match[0].errors_mv)]
+            biggest = max(differences, key=abs)
+            largest = max(largest, abs(biggest))
+            lines.append(f"{corner} {run.sample} " + " ".join(f"{value:+.2f}" for value in differences)
+                         + f" {abs(biggest):.2f}")
+        lines.append(f"{corner}: largest difference {largest:.2f} mV")
+    return "\n".join(lines)
+
+
+def table(runs, corners, limit=None):
     lines = ["corner sample " + " ".join(f"t{k}_mv" for k in range(1, SLICES + 1)) + " worst_mv"]
     for corner in corners:
         for run in sorted((run for run in runs if run.corner == corner), key=lambda run: run.sample):
@@ -129,6 +159,12 @@ def table(runs, corners):
         lines.append(f"{corner}: worst {summary['worst_mv']:.2f} mV at t{summary['worst_slice']}, "
                      f"sample {summary['worst_sample']}, of {len(summary['samples'])} runs; "
                      f"largest per slice {slices}")
+        if any(run.sample > 0 for run in runs if run.corner == corner):
+            count, mean, deviation, sigmas = spread(runs, corner, limit)
+            text = f"{corner}: {count} thresholds, mean {mean:+.3f} mV, standard deviation {deviation:.3f} mV"
+            if sigmas is not None:
+                text += f", limit {sigmas:.1f} standard deviations from the mean"
+            lines.append(text)
     return "\n".join(lines)
 
 
@@ -173,16 +209,20 @@ def main(argv=None):
     parser.add_argument("--png", help="write the plot here")
     parser.add_argument("--title", default="")
     parser.add_argument("--limit", type=float, help="draw dashed lines at +-LIMIT mV")
+    parser.add_argument("--beside", help="another bench whose thresholds to subtract, same corner and sample")
     options = parser.parse_args(argv)
 
     try:
         wanted = options.corners.split(",") if options.corners else None
         runs = read_runs(options.runs, options.bench, wanted)
         corners = corner_order(runs, wanted)
+        print(table(runs, corners, options.limit))
+        if options.beside:
+            print()
+            print(beside(runs, read_runs(options.runs, options.beside, corners), corners))
     except RunError as error:
         print(f"threshold_plot: {error}", file=sys.stderr)
         return 1
-    print(table(runs, corners))
     if options.png:
         plot(runs, corners, options.png, options.title, options.limit)
         print(f"{options.png}: {Path(options.png).stat().st_size} bytes")
