@@ -46,16 +46,18 @@ cwa ph_a 0 165f
 cwy byp 0 140f
 
 .control
-* Bisection over 12 mV around the tap, one conversion a step, 0.19 mV at the end
+* Bisection over 6 mV around the tap in five steps, 0.19 mV at the end, as in the rig.
+* Where the bracket keeps an end of that window, four more steps search the next 3 mV.
 let ideal = 0.600
-let lo = ideal - 6m
-let hi = ideal + 6m
+let lo = ideal - 3m
+let hi = ideal + 3m
 let undecided = 0
 let oa_gap_ns = 0
 let ab_gap_ns = 0
 let slowest_edge_ns = 0
+let steps = 5
 let step = 0
-while step < 6
+while step < steps
   let mid = (lo + hi) / 2
   alterparam vtest = $&mid
   reset
@@ -97,6 +99,21 @@ while step < 6
   end
   destroy $curplot
   let step = step + 1
+
+  * widen once, beyond the end that the bracket kept
+  if step = 5
+    let width = hi - lo
+    if lo = ideal - 3m
+      let hi = lo + width
+      let lo = hi - 3m
+      let steps = 9
+    end
+    if hi = ideal + 3m
+      let lo = hi - width
+      let hi = lo + 3m
+      let steps = 9
+    end
+  end
 end
 let threshold_mv = ((lo + hi) / 2 - ideal) * 1000
 let error_mv = abs(threshold_mv)

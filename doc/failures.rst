@@ -205,3 +205,35 @@ DNL over the stretch limit at ff_hot
   the same at tt and ss_cold). The worst threshold of the extracted slice
   bench fell at every corner (1.59 to 1.41 mV at ff_hot), while the 20 MS/s
   row at ss_cold rose from 2.16 to 2.53 mV with every latch decided.
+
+Phase edges outside the library's range
+  The flow's STA at the slow corner gave ph_o a 3.93 ns edge and ph_g a 2.72 ns
+  edge, over the 2.51 ns limit of the Liberty tables, because the kept decode
+  gates (a nor3_1 and a nand3_1) drove the seven slices themselves. Each
+  phase but byp now leaves its decode through a buffer (buf_4, buf_2 for ph_e),
+  and the delayed copies that order the end of auto-zero are taken after the
+  buffers. The routed controller has no slew or capacitance violation at
+  either corner, and the slowest phase edge at the slices fell to 0.35, 0.44
+  and 0.28 ns at tt, ss_cold and ff_hot.
+
+Floating substrate tie passed the LU.b count
+  The project's LU.b count took any contacted p+ as a tie. A planted layout
+  with the first p+ ring's tap and strap left out passed DRC, LVS and the
+  count, since the substrate is one net and the latch's ring still tied it. A
+  tie now counts only where its contact and metals reach the vss label, and the
+  planted layout (the floating_ring fault) gives 33 violations.
+
+Transients ended too soon after the latch
+  To save work we ended the rig's transients 4.5 ns after the latch fires in
+  place of 12 ns. At ss_cold the SR latch had not yet switched at that time
+  when the overdrive was small, so every step read the old state and all seven
+  thresholds ended at the bottom of the window (-5.72 mV); at tt one latch was
+  still moving. An end 8 ns after the latch gave the same thresholds but only
+  0.5 % fewer iterations, because the time after the decision costs little, so
+  the rig keeps its 12 ns.
+
+Timestep too small with loaded phase lines
+  Once the slice bench's phase lines carried the six other slices, trtol 15
+  (which the rig uses) stopped one search step at ss_cold with 'Timestep too
+  small' on the ladder tap. The slice bench keeps ngspice's default trtol.
+
