@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all test signoff raw clean
+.PHONY: all test signoff raw crossings clean
 
 all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds
 
@@ -20,6 +20,22 @@ signoff: all
 # 24 runs of 6 to 8 minutes take about 2.6 CPU-hours.
 raw: all
 	signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/signoff/raw
+
+# Corners and crossings document, kept out of CI. The headroom bench probes devices by
+# their schematic names, so it runs on the schematic slice only. About 42 CPU-minutes.
+CROSS := signoff sim corners/crossings.toml
+ALL_CORNERS := tt,ss_cold,ff_hot,ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs
+CROSSINGS := ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs
+crossings: all
+	$(CROSS) noise --corner $(ALL_CORNERS) -j 3 --out build/runs/noise
+	$(CROSS) noise --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/runs/noise_sch
+	$(CROSS) headroom --corner $(ALL_CORNERS) --schematic -j 3 --out build/runs/headroom_sch
+	$(CROSS) thresholds --corner $(ALL_CORNERS) --samples 0 -j 3 --out build/runs/thr
+	$(CROSS) thresholds --corner $(CROSSINGS) --samples 0 --schematic -j 3 --out build/runs/thr_cross_sch
+	$(CROSS) thresholds_normal --corner ss_cold --samples 0 --out build/runs/far_nom
+	$(CROSS) thresholds_normal --corner ss_cold --samples 2 -j 2 --out build/runs/far_mc
+	$(CROSS) thresholds --corner ss_cold --samples 2 -j 2 --out build/runs/thr_sscold_mc
+	$(CROSS) thresholds --corner ss_lv_hot,ff_lv_hot --samples 4 -j 3 --out build/runs/thr_hot_mc
 
 clean:
 	rm -rf build
