@@ -82,8 +82,9 @@ cwy byp 0 40f
 * end, step cap and reltol of the transients, read by the search
 * The searches run at reltol 3e-4, which took 15 % fewer transient iterations than 2e-4
 * and 2e-4 1.2 times less time than 1e-4. Each move left a few thresholds one step
-* (0.19 mV) away and no worst of a corner moved. At 1e-3 about one search in ten stopped with 'Timestep too small' on vrefp, ibias or ph_e,
-* whatever the step cap and absolute tolerances.
+* (0.19 mV) away and no worst of a corner moved. At 1e-3 about one search in ten
+* stopped with 'Timestep too small' on vrefp, ibias or ph_e, whatever the step cap and
+* absolute tolerances.
 vstop stop 0 {tstop}
 vcap cap 0 {tcap}
 vtol tol 0 {tolerance}
