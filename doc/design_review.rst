@@ -141,27 +141,26 @@ otherwise.
        (``azflash_ctrl_timing``, see the note below the table), and prints the ph_o to ph_a and ph_a to ph_b gaps and the
        slowest phase edge at a slice. thresholds_fast runs the controller
        with rate high, so S3 is closed. A step cap of 1 ns gave the same
-       seven thresholds as 0.1 ns at tt. The searches run at reltol 2e-4
-       (see the note below the table).
-     - Threshold, drift, supply and threshold_20ms rows, and the slice row,
-       all on the controller's phases. Without mismatch the gaps at a slice are
-       1.08 and 1.69 ns at tt, 1.62 and 2.60 ns at ss_cold and 0.91 and
-       1.26 ns at ff_hot, and the slowest edge (ph_b rising) 2.64, 3.73 and
-       2.05 ns
+       seven thresholds as 0.1 ns at tt. The searches run at reltol 3e-4
+       (see the note below the table and E6).
+     - Threshold, drift, supply, threshold_20ms and threshold_normal rows,
+       and the slice row, all on the controller's phases. With the buffered
+       phase stage (E3) and without mismatch the gaps at a slice are 0.73 and
+       0.71 ns at tt, 1.06 and 1.05 ns at ss_cold and 0.60 and 0.58 ns at
+       ff_hot, and the slowest edge (ph_b rising) 0.35, 0.44 and 0.28 ns
        (``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
-       --samples 0``).
+       --samples 0 --at tolerance=3e-4`` at commit 2522cea, run thr_rel3).
    * - D2
      - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
        (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
      - serious
-     - vcm is 0.703 V at tt and tracks Vth at the other corners (0.772 V at
-       ss_cold, 0.597 V at ff_hot).
+     - vcm is 0.701 V at tt and tracks Vth at the other corners (0.770 V at
+       ss_cold, 0.595 V at ff_hot, same run).
      - The headroom bench prints the tail's and the pair's Vds minus Vdsat:
-       215, 220 and 183 mV for the tail and 237, 109 and 356 mV for the pair at
-       tt, ss_cold and ff_hot (``signoff sim signoff/azflash.toml headroom
-       --corner tt,ss_cold,ff_hot --schematic``, since the bench probes
-       devices by their schematic names). The crossings are in the corners
-       document.
+       236, 243 and 203 mV for the tail and 326, 233 and 414 mV for the pair at
+       tt, ss_cold and ff_hot (run headroom_sch of the corners document at
+       commit 98d165f, with --schematic, since the bench probes devices by
+       their schematic names). The crossings are in the corners document.
    * - D3
      - With az_en low the converter showed a gate step of -4.3 to -4.8 mV
        when ph_g opened that the threshold rig did not.
