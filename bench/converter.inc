@@ -3,8 +3,9 @@
 * KLU solver, as in the threshold rig
 * These benches judge codes, not thresholds, so they run at reltol 3e-4, 1.5 times
 * faster than at 1e-4. The step bench at ss_cold gave the same eight codes at both, with
-* every valid edge within 10 ps.
-.options klu reltol=3e-4
+* every valid edge within 10 ps. trtol 15 took 24 % fewer iterations in the step bench at
+* the three corners, with the same eight codes and every valid edge within 41 ps.
+.options klu reltol=3e-4 trtol=15
 
 vdd vdd 0 {vdd}
 vrp vrefp_s 0 0.632

@@ -2,8 +2,8 @@
 .include ../spice/azflash.spice
 .param vdd=1.2 trst=2u
 * KLU solver, as in the threshold rig
-* reltol 3e-4 as in the other whole-converter benches, which judge codes
-.options klu reltol=3e-4
+* reltol 3e-4 and trtol 15 as in the other whole-converter benches, which judge codes
+.options klu reltol=3e-4 trtol=15
 
 * every source ramps up in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
