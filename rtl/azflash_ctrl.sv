@@ -137,9 +137,10 @@ endmodule
 // flip-flop directly while middle is high (slots 2-5 at 10 MS/s), and both its
 // inputs are equal whenever middle changes in operation.
 // An asserted reset clears several state bits at once, in any order. The reset net
-// therefore forces ph_l, ph_e, ph_g and byp to their reset levels in their last
-// gates, one gate after rst_n falls and ahead of any register's clear. ph_b, ph_a
-// and ph_o only move one way as the registers clear.
+// therefore forces ph_l, ph_e, ph_g and byp to their reset levels in their decode
+// gates, one gate after rst_n falls and ahead of any register's clear. The buffers
+// behind them delay the forced and the decoded levels alike. ph_b, ph_a and ph_o
+// only move one way as the registers clear.
 module azflash_ctrl_phases (
   input  logic clk,
   input  logic rst_n,

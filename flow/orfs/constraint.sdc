@@ -39,7 +39,7 @@ set_disable_timing -from C -to Y [get_cells phases.o_gate]
 set_disable_timing -from A2 -to Y [get_cells phases.a_hold]
 set_disable_timing -from A -to Y [get_cells phases.b_gate]
 
-# rst_n forces ph_l, ph_e, ph_g and byp in their last gates, which is asynchronous. Its
+# rst_n forces ph_l, ph_e, ph_g and byp in their decode gates, which is asynchronous. Its
 # release reaches the phases through the registers, whose recovery and removal are timed.
 set_false_path -from [get_ports rst_n] -to $phases
 

@@ -123,8 +123,10 @@ reports, and the two STA logs), and nothing under `$FLOW_HOME`. After the flow,
 OpenSTA reads the routed netlist with the flow's SPEF twice, once with the slow
 Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), both with a
 5 % derate. The worst setup and hold slack of the two runs are the figures of the
-rows setup_slack and hold_slack. The row route takes the detailed router's
-violations from its DRC report, which must agree with the count in its log.
+rows setup_slack and hold_slack, and the pins over Liberty's slew or
+capacitance limit at either corner are the figure of the row phase_drive. The
+row route takes the detailed router's violations from its DRC report, which
+must agree with the count in its log.
 `tools/flow_figures.py` reads all of these and stops with an error on a missing
 or garbled report, on a driver without parasitics, on a loop that the timer cut
 by itself, and on any change to the phase stage. The figures below come from
@@ -156,8 +158,11 @@ The settings in `flow/orfs/config.mk` that depart from the platform's are these:
 
 ### The phase stage in the flow
 
-The 21 kit cells of `azflash_ctrl_phases` keep their sizes, and the nets they
+The 27 kit cells of `azflash_ctrl_phases` keep their sizes, and the nets they
 drive get no buffers, so the routed stage is the one that the benches simulate.
+Every phase but byp leaves its decode through a buffer sized for the seven
+slices (buf_4, and buf_2 for ph_e), and the delay cells that order the end of
+auto-zero read the buffered lines.
 `keep.tcl` marks the cells and their nets do-not-touch before the floorplan. The
 bypass latch is left unmarked, because the clock tree must reach its gate, and no
 other cell shares its footprint anyway. OpenROAD's resizer stops with an error
@@ -202,10 +207,6 @@ edge that launches a new bypass sample, and its hold check (0.15 ns at the fast
 corner) is what keeps that sample out until auto-zero starts. The switch's select
 is timed, although it never moves byp, because both its inputs are equal whenever
 middle changes.
-
-At the slow corner ph_o rises in 3.9 ns into its 0.2 pF, over Liberty's 2.5 ns
-limit, and the flow can't resize the kept nor3_1. The slacks above include that
-edge.
 
 ## Files
 
