@@ -130,7 +130,9 @@ endmodule
 // holding fast.
 // ph_a holds itself while the delayed ph_o is high, ph_b waits for the delayed ph_a,
 // and ph_o waits for the delayed ph_b, which also lets byp settle first when the
-// bypass turns on at the start of auto-zero. Every phase but byp drives the seven
+// bypass turns on at the start of auto-zero. That wait is a race of byp against the
+// phase chain, so byp has a double-strength gate and the ph_b delay is the long
+// one; it only holds back the rise of ph_o. Every phase but byp drives the seven
 // slices through a buffer after its decode, and each delayed copy is taken after
 // that buffer, so the order holds on the lines that the slices see. The latch carries the sampled bypass
 // to the rising edge that starts auto-zero at 20 MS/s; the switch takes the
@@ -187,7 +189,7 @@ module azflash_ctrl_phases (
   // bypass
   (* keep *) sg13g2_dlhrq_1       bypass_latch   (.Q(bypass_late), .D(bypass_sampled), .GATE(clk), .RESET_B(rst_n));
   (* keep *) sg13g2_mux2_1        bypass_switch  (.X(bypass_selected), .A0(bypass_late), .A1(bypass_sampled), .S(middle));
-  (* keep *) sg13g2_and2_1        bypass_gate    (.X(byp), .A(bypass_selected), .B(rst_n));
+  (* keep *) sg13g2_and2_2        bypass_gate    (.X(byp), .A(bypass_selected), .B(rst_n));
 
   // non-overlap
   (* keep *) sg13g2_nor3_1        o_gate         (.Y(o_raw), .A(b_window), .B(byp), .C(ph_b_delayed));
@@ -199,6 +201,6 @@ module azflash_ctrl_phases (
   (* keep *) sg13g2_dlygate4sd3_1 a_delay        (.X(ph_a_delayed), .A(ph_a));
   (* keep *) sg13g2_nor2b_1       b_gate         (.Y(b_raw), .A(ph_a_delayed), .B_N(b_window));
   (* keep *) sg13g2_buf_4         b_driver       (.X(ph_b), .A(b_raw));
-  (* keep *) sg13g2_dlygate4sd1_1 b_delay        (.X(ph_b_delayed), .A(ph_b));
+  (* keep *) sg13g2_dlygate4sd3_1 b_delay        (.X(ph_b_delayed), .A(ph_b));
 
 endmodule

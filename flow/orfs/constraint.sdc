@@ -16,10 +16,13 @@ set phases [get_ports {ph_b ph_l ph_e ph_g ph_o ph_a byp}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [get_ports {code[*] valid}]
 # Each phase runs along the seven slices to their switch gates and local inverters. The
-# loads are their gate area plus the wire.
-set_load 0.200 [get_ports {ph_o ph_g}]
-set_load 0.150 [get_ports {ph_a ph_b}]
-set_load 0.050 [get_ports {ph_e ph_l byp}]
+# loads are seven times the largest charge per volt of one extracted slice over the three
+# corners (phase_load bench) plus 40 fF of wire.
+set_load 0.200 [get_ports ph_b]
+set_load 0.190 [get_ports {ph_a ph_l ph_g}]
+set_load 0.180 [get_ports ph_o]
+set_load 0.160 [get_ports byp]
+set_load 0.150 [get_ports ph_e]
 
 # Phase stage loops
 # The non-overlap loop (ph_o, ph_a, ph_b and back through the delay cells) and the hold of

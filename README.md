@@ -184,10 +184,10 @@ counted from the registers' mean clock arrival (`at_mean_arrival` of signoff's
 | code[2:0], valid | output delay 5.0 ns at most, 0 ns at least, rising edge | read by the buck controller's registers |
 | ph_b, ph_l, ph_e, ph_g, ph_o, ph_a, byp | the same, against both edges | a phase must settle within the first 7.5 ns of its 12.5 ns slot |
 
-The phases carry loads of 0.2 pF (ph_o, ph_g), 0.15 pF (ph_a, ph_b) and 0.05 pF
-(ph_e, ph_l, byp), from the gate area that each phase drives in the seven slices
-plus the wire along them. code and valid carry 10 fF, and every input is driven
-by a buf_4.
+The phases carry loads of 0.15 to 0.2 pF each: seven times the charge per volt
+that one extracted slice draws on that line (the phase_load bench of the slice's
+configuration, largest of the three corners) plus 40 fF of wire. code and valid
+carry 10 fF, and every input is driven by a buf_4.
 
 The only exceptions are in the phase stage. Its non-overlap loop (ph_o, ph_a,
 ph_b and back through the delay cells) and the hold of ph_a are ordered by gate
