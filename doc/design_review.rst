@@ -146,10 +146,10 @@ otherwise.
      - Threshold, drift, supply, threshold_20ms and threshold_normal rows,
        and the slice row, all on the controller's phases. With the buffered
        phase stage (E3) and without mismatch the gaps at a slice are 0.73 and
-       0.71 ns at tt, 1.06 and 1.05 ns at ss_cold and 0.60 and 0.58 ns at
-       ff_hot, and the slowest edge (ph_b rising) 0.35, 0.44 and 0.28 ns
+       0.71 ns at tt, 1.05 and 1.03 ns at ss_cold and 0.60 and 0.58 ns at
+       ff_hot, and the slowest edge (ph_b rising) 0.35, 0.45 and 0.28 ns
        (``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
-       --samples 0 --at tolerance=3e-4`` at commit 2522cea, run thr_rel3).
+       --samples 0`` at commit 20fda96, run thr_final_nom).
    * - D2
      - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
        (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
