@@ -21,6 +21,14 @@ signoff: all
 raw: all
 	signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/signoff/raw
 
+# Input kickback from a held source at 0 V, in the window and at vdd, with 1 kOhm alone
+# and with a 5 pF filter capacitor at vin, then the codes 2 mV from a threshold with the
+# capacitor. Kept out of CI, since its 30 runs take about 75 CPU-minutes.
+.PHONY: kickback
+kickback: all
+	signoff sim signoff/azflash.toml kickback --corner tt,ss_cold,ff_hot --at level=0,0.6,vdd --at cfilter=0,5p -j 2 --out build/runs/kickback
+	signoff sim signoff/azflash.toml kickback --corner tt,ss_cold,ff_hot --at level=0.578,0.598,0.602,0.622 --at cfilter=5p -j 2 --out build/runs/kickback_codes
+
 clean:
 	rm -rf build
 
