@@ -225,6 +225,192 @@ The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
 falls, landing half an LSB above or below each tap, on the extracted slices
 (run az_slew).
 
+Input kickback
+--------------
+
+The slices draw no static current from ``vin``, but every conversion moves
+charge through the pin. The plates of each slice swap between ``vin`` and its
+tap as ph_a and ph_b move, and ``vin`` is also kicked as the gates are released
+(ph_g falling) and even as the latch fires (ph_l rising). The source has to
+supply this charge, so ``vin`` is kicked away from the source at nearly every
+phase edge and recovers with the time constant of the source resistance and
+the capacitance at the pin. The kick is largest with ``vin`` at a rail, where
+every plate swings by 0.5 to 0.7 V.
+
+The kickback bench (``bench/kickback.sp``) runs the whole converter with the
+extracted slices from a held source ``vs`` behind a source resistance, with an
+optional filter capacitor from ``vin`` to vss at the pin. It measures
+conversions 3 and 4 after reset (255 to 455 ns into the run, with reset
+released at 10 ns), where the two conversions'
+charges agree within 0.6 fC, and reports these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - kick
+     - largest \|v(vin) - v(vs)\|, the disturbance at the pin
+   * - charge
+     - integral of the source current over one conversion, positive from
+       the source into ``vin``, mean of the two conversions
+   * - average current
+     - charge times the conversion rate (10 MS/s)
+   * - residual
+     - largest \|v(vin) - v(vs)\| 1 ns before ph_o falls and 1 ns before ph_l
+       rises, the two instants at which the slices take ``vin``
+
+With 1 kOhm alone and with a 5 pF filter capacitor added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin
+     - Kick, 1 kOhm
+     - Kick, 1 kOhm and 5 pF
+     - Charge per conversion
+     - Average current
+   * - tt
+     - 0 V
+     - 239.7 mV
+     - 36.5 mV
+     - -0.523 pC
+     - -5.23 uA
+   * - tt
+     - 0.600 V
+     - 24.2 mV
+     - 2.3 mV
+     - 0.002 pC
+     - 0.02 uA
+   * - tt
+     - 1.2 V
+     - 220.9 mV
+     - 35.9 mV
+     - 0.553 pC
+     - 5.53 uA
+   * - ss_cold
+     - 0 V
+     - 217.7 mV
+     - 36.3 mV
+     - -0.547 pC
+     - -5.47 uA
+   * - ss_cold
+     - 0.600 V
+     - 17.9 mV
+     - 2.4 mV
+     - 0.002 pC
+     - 0.02 uA
+   * - ss_cold
+     - 1.08 V
+     - 164.5 mV
+     - 29.0 mV
+     - 0.454 pC
+     - 4.54 uA
+   * - ff_hot
+     - 0 V
+     - 244.9 mV
+     - 36.3 mV
+     - -0.542 pC
+     - -5.42 uA
+   * - ff_hot
+     - 0.600 V
+     - 39.3 mV
+     - 1.9 mV
+     - 0.000 pC
+     - 0.00 uA
+   * - ff_hot
+     - 1.32 V
+     - 292.0 mV
+     - 43.3 mV
+     - 0.655 pC
+     - 6.55 uA
+
+The charge and current are those of the 1 kOhm runs. The capacitor does not
+change them (the 5 pF runs agree within 0.003 pC, or 0.6 %). A negative charge means
+that the converter pushes charge back into the source. At 0 V, for example,
+``vin`` is pulled up towards the taps. The average current flows through the
+source resistance, so ``vin`` settles 4.5 to 6.5 mV away from the source
+towards the window at the rails with 1 kOhm. Inside the window the slices
+above and below ``vin`` nearly cancel. At 0.600 V, the middle tap, the charge
+is at most 3 fC and ``vin`` sits within 0.03 mV of the source. At 0.578 and
+0.622 V, 2 mV inside the outer thresholds, the charge is -0.014 and up to
+0.020 pC, and ``vin`` sits at most 0.20 mV from the source (5 pF runs of the
+code check below).
+
+We recommend the 1 kOhm source with 5 pF at the pin. The capacitor takes the
+kick charge, so the kick falls to 2.4 mV or less in the window (a third of an
+LSB) and to 43 mV or less at the rails. That is about 6 times less than with
+1 kOhm alone at the rails and 7 to 20 times less in the window. Its time
+constant with the source is about 5 ns, short against the 25 ns or more
+between the edges that kick ``vin`` and the instants that sample it. In the
+window the residual is at most 0.04 mV with the capacitor. At the rails it
+reaches 1.9 mV. That does not matter there, but it is why we stop at 5 pF,
+since the recovery slows in proportion to the capacitor. With 2 pF at tt, the
+kick was 4.7 mV at 0.600 V and 74.3 mV at 0 V.
+
+With the recommended source, every valid code was right 2 mV from a threshold
+at every corner, four conversions each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin
+     - Threshold
+     - Expected code
+     - tt
+     - ss_cold
+     - ff_hot
+     - Largest kick
+   * - 0.578 V
+     - 0.576 V
+     - 1
+     - 1 1 1 1
+     - 1 1 1 1
+     - 1 1 1 1
+     - 2.5 mV
+   * - 0.598 V
+     - 0.600 V
+     - 3
+     - 3 3 3 3
+     - 3 3 3 3
+     - 3 3 3 3
+     - 2.4 mV
+   * - 0.602 V
+     - 0.600 V
+     - 4
+     - 4 4 4 4
+     - 4 4 4 4
+     - 4 4 4 4
+     - 2.4 mV
+   * - 0.622 V
+     - 0.624 V
+     - 6
+     - 6 6 6 6
+     - 6 6 6 6
+     - 6 6 6 6
+     - 2.4 mV
+
+With 1 kOhm alone and with the capacitor, every valid code was 0 at 0 V and 7
+at vdd. At 0.600 V, which lies on the fourth threshold, the codes are not
+judged (every one was 4).
+
+The figures come from ``make kickback`` at commit 85c2580, which runs
+
+::
+
+   signoff sim signoff/azflash.toml kickback --corner tt,ss_cold,ff_hot \
+       --at level=0,0.6,vdd --at cfilter=0,5p -j 2 --out build/runs/kickback
+   signoff sim signoff/azflash.toml kickback --corner tt,ss_cold,ff_hot \
+       --at level=0.578,0.598,0.602,0.622 --at cfilter=5p -j 2 \
+       --out build/runs/kickback_codes
+
+The 2 pF figures come from ``signoff sim signoff/azflash.toml kickback
+--corner tt --at level=0,0.6 --at cfilter=2p,5p -j 2 --out
+build/runs/kick_cf_try``, run on the same deck and script as commit 3d38054
+before that commit was made.
+
 Performance
 -----------
 
