@@ -9,7 +9,7 @@ vi vs 0 {level}
 cf vin 0 {cfilter}
 
 .control
-* converter.inc fixes ri at 1k; the source resistance of this bench comes from rsource
+* ri of converter.inc is fixed at 1k, so set it from rsource
 alter ri = $&rsource
 
 save v(vs) v(vin) i(vi) v(code2) v(code1) v(code0) v(valid) v(xadc.ph_o) v(xadc.ph_l)
