@@ -47,11 +47,11 @@ sign-off corners rather than the design, so they live in a configuration of thei
 own, which includes the sign-off configuration and adds the five corners, and we
 run them by hand outside CI with ``make crossings``. In CI they would more than
 double the corners of every corner row, and the threshold bench alone takes about
-1.3 CPU-minutes a corner.
+1.2 CPU-minutes a corner.
 
 The slice is simulated as extracted from its layout (capacitance only), and the
 ladder, bias and controller as schematics. Every run below was made at commit
-98d165f, and each figure names its run, which is its folder under build/runs.
+20fda96, and each figure names its run, which is its folder under build/runs.
 The commands and their CPU times are listed at the end. signoff labels the rows
 of these runs "met on the schematic", but the decks in the run folders include
 the extracted slice (open item tool.netlist_label).
@@ -272,7 +272,7 @@ auto-zero, and the slowest phase edge at a slice.
      - slowest_edge_ns
      - Run
    * - tt
-     - -0.47, -0.47, -0.47, -0.47, -0.47, -0.66, -0.84
+     - -0.47, -0.47, -0.47, -0.47, -0.66, -0.66, -0.84
      - 0.84
      - 0.73
      - 0.71
@@ -281,9 +281,9 @@ auto-zero, and the slowest phase edge at a slice.
    * - ss_cold
      - -0.28, -0.09, -0.09, -0.09, -0.09, -0.28, -0.47
      - 0.47
+     - 1.05
      - 1.03
-     - 1.03
-     - 0.44
+     - 0.45
      - thr
    * - ff_hot
      - -0.66, -0.66, -0.84, -0.84, -0.84, -0.84, -0.84
@@ -295,53 +295,53 @@ auto-zero, and the slowest phase edge at a slice.
    * - ss_hv_cold
      - -0.28, -0.09, -0.09, -0.09, -0.28, -0.28, -0.47
      - 0.47
+     - 0.67
      - 0.66
-     - 0.65
      - 0.32
      - thr
    * - ff_lv_hot
      - -0.84, -0.84, -0.84, -1.03, -1.03, -1.03, -1.03
      - 1.03
-     - 0.79
-     - 0.76
-     - 0.33
+     - 0.80
+     - 0.77
+     - 0.34
      - thr
    * - ss_lv_hot
-     - -0.84, -0.84, -0.66, -0.66, -0.84, -1.03, -1.03
+     - -0.84, -0.84, -0.66, -0.66, -0.84, -0.84, -1.03
      - 1.03
-     - 1.14
-     - 1.13
+     - 1.18
+     - 1.15
      - 0.50
      - thr
    * - ss_bcs
      - -0.28, -0.28, -0.28, -0.28, -0.47, -0.47, -0.66
      - 0.66
-     - 1.03
-     - 1.03
-     - 0.44
+     - 1.04
+     - 1.04
+     - 0.45
      - thr
    * - ff_wcs
      - -0.66, -0.66, -0.66, -0.66, -0.66, -0.84, -0.84
      - 0.84
-     - 0.60
+     - 0.61
      - 0.58
      - 0.28
      - thr
 
 No threshold is over the specification's 4 mV, which the threshold row applies
 with mismatch at eight seeds. The largest error without mismatch is 1.03 mV, at
-ff_lv_hot (t4 to t7) and at ss_lv_hot (t6 and t7), one step of the search above
+ff_lv_hot (t4 to t7) and at ss_lv_hot (t7), one step of the search above
 the 0.84 mV of tt and ff_hot, the worst sign-off corners. Every threshold of the
 extracted slices sits 0.09 to 1.03 mV below its ideal value. The schematic slices
 at the same crossings give -0.09 to +0.47 mV (run thr_cross_sch), so the layout
 moves the thresholds down by 0.5 to 1.2 mV on average over the seven.
 
 The phases keep their order at every corner. The smallest gaps are at the fast
-corners, 0.60 ns from ph_o to ph_a and 0.58 ns from ph_a to ph_b at ff_hot and
-ff_wcs. The slowest edge is ph_b rising in every run, and at ss_lv_hot it takes
-0.50 ns, slower than the 0.44 ns of ss_cold. On the schematic slices the slowest
-edge at the crossings is 0.15 to 0.24 ns (run thr_cross_sch), so the extracted
-slices load the phase lines about twice as much.
+corners, 0.60 ns from ph_o to ph_a at ff_hot and 0.58 ns from ph_a to ph_b at
+ff_hot and ff_wcs. The slowest edge is ph_b rising in every run, and at ss_lv_hot
+it takes 0.50 ns, slower than the 0.45 ns of ss_cold. On the schematic slices the
+slowest edge at the crossings is 0.15 to 0.25 ns (run thr_cross_sch), so the
+extracted slices load the phase lines about twice as much.
 
 Mismatch at the hot crossings
 -----------------------------
@@ -369,13 +369,13 @@ threshold bench there with mismatch, at the first four of signoff's seeds.
      - thr_hot_mc
    * - ss_lv_hot
      - 3
-     - -0.66, -0.47, -1.41, -1.03, -1.03, 0.09, -1.03
+     - -0.66, -0.47, -1.41, -1.03, -1.03, -0.09, -1.03
      - 1.41
      - thr_hot_mc
    * - ss_lv_hot
      - 4
-     - -1.59, -0.47, -1.41, -0.84, 0.09, -1.97, -0.66
-     - 1.97
+     - -1.59, -0.47, -1.41, -0.84, 0.09, -2.16, -0.66
+     - 2.16
      - thr_hot_mc
    * - ff_lv_hot
      - 1
@@ -384,26 +384,26 @@ threshold bench there with mismatch, at the first four of signoff's seeds.
      - thr_hot_mc
    * - ff_lv_hot
      - 2
-     - -1.03, -0.09, -1.78, -0.84, -0.66, -0.47, -1.41
+     - -1.03, -0.09, -1.78, -1.03, -0.66, -0.47, -1.41
      - 1.78
      - thr_hot_mc
    * - ff_lv_hot
      - 3
-     - -0.28, -0.66, -1.22, -1.22, -1.22, -0.09, -1.22
+     - -0.47, -0.66, -1.22, -1.22, -1.22, -0.09, -1.22
      - 1.22
      - thr_hot_mc
    * - ff_lv_hot
      - 4
-     - -1.41, -0.84, -1.59, -1.59, 0.09, -1.97, -0.84
+     - -1.41, -0.84, -1.59, -1.59, -0.09, -1.97, -0.84
      - 1.97
      - thr_hot_mc
 
-The worst error is 1.97 mV at both crossings, at seed 4 and t6, which leaves
-2.03 mV to the 4 mV of the threshold row. At seeds 1 and 2 ss_lv_hot gives 1.41
-and 1.78 mV where ss_cold gives 0.66 and 0.84 mV (run thr_sscold_mc, in the
-table of the next section). About 0.56 mV of that difference is the shift that
-the heat gives without mismatch, 1.03 mV at ss_lv_hot against 0.47 mV at
-ss_cold.
+The worst error is 2.16 mV at ss_lv_hot and 1.97 mV at ff_lv_hot, both at seed 4
+and t6, which leaves 1.84 mV to the 4 mV of the threshold row. At seeds 1 and 2
+ss_lv_hot gives 1.41 and 1.78 mV where ss_cold gives 0.66 and 0.84 mV (run
+thr_sscold_mc, in the table of the next section). About 0.56 mV of that
+difference is the shift that the heat gives without mismatch, 1.03 mV at
+ss_lv_hot against 0.47 mV at ss_cold.
 
 Far-end memory at 10 MS/s
 -------------------------
@@ -437,60 +437,62 @@ corner and seeds, whose inputs sit at the thresholds throughout.
      - none
      - -0.28, -0.09, -0.09, -0.09, -0.28, -0.28, -0.47
      - 0.47
-     - 1.04, 1.03, 0.44
+     - 1.05, 1.03, 0.45
      - far_nom
    * - reference
      - none
      - -0.28, -0.09, -0.09, -0.09, -0.09, -0.28, -0.47
      - 0.47
-     - 1.03, 1.03, 0.44
+     - 1.05, 1.03, 0.45
      - thr
    * - far end first
      - 1
      - -0.47, -0.66, -0.28, -0.28, -0.47, -0.47, -0.66
      - 0.66
-     - 1.04, 1.02, 0.44
+     - 1.04, 1.03, 0.45
      - far_mc
    * - reference
      - 1
      - -0.47, -0.66, -0.28, -0.28, -0.47, -0.28, -0.66
      - 0.66
-     - 1.04, 1.02, 0.44
+     - 1.04, 1.03, 0.45
      - thr_sscold_mc
    * - far end first
      - 2
-     - -0.09, 0.47, -0.66, 0.09, 0.47, 0.28, -0.84
+     - 0.09, 0.47, -0.66, 0.09, 0.47, 0.28, -0.84
      - 0.84
-     - 1.02, 1.04, 0.45
+     - 1.05, 1.04, 0.45
      - far_mc
    * - reference
      - 2
      - 0.09, 0.47, -0.66, 0.09, 0.47, 0.28, -0.84
      - 0.84
-     - 1.04, 1.03, 0.45
+     - 1.05, 1.04, 0.46
      - thr_sscold_mc
 
-The conversion at the far end moves one threshold of each draw by one step of
-the search, 0.19 mV, and no threshold by more (t5 without mismatch, t6 at seed 1
-and t1 at seed 2, each one step lower). The worst error is 0.84 mV (seed 2, t7)
-with and without the far-end conversion, against the specification's 4 mV. At
-this resolution we see no memory at 10 MS/s and the slow corner. We did not run
-thresholds_fast at its own 20 MS/s setting here, so this document makes no
-comparison with it.
+The conversion at the far end moves one threshold without mismatch and one at
+seed 1 by one step of the search, 0.19 mV, and no threshold by more (t5 and t6,
+each one step lower). At seed 2 every threshold is the same as in the reference.
+The worst error is 0.84 mV (seed 2, t7) with and without the far-end conversion,
+against the specification's 4 mV. At this resolution we see no memory at 10 MS/s
+and the slow corner. We did not run thresholds_fast at its own 20 MS/s setting
+here, so this document makes no comparison with it.
 
 Runs that failed or were superseded
 -----------------------------------
 
 No run failed. The figures of earlier versions of this document came from
 commit 9407515, before the slice's tail, latch and input-pair changes, the phase
-drivers and the present threshold search, and are superseded.
+drivers and the present threshold search, and from commit 98d165f, before the
+controller's and2_2 bypass gate and long ph_b delay cell, the searches at reltol
+3e-4 and the whole-converter benches at trtol 15. Both are superseded.
 
 Commands
 --------
 
 Each command ran once from the project's root, with at most three cores busy at
 a time (far_nom ran beside far_mc). ``make crossings`` runs the same commands in
-the order of the table. CPU time is the user time of the whole command, about 42
+the order of the table. CPU time is the user time of the whole command, about 37
 CPU-minutes in all.
 
 .. list-table::
@@ -501,28 +503,28 @@ CPU-minutes in all.
      - CPU time
    * - noise
      - ``signoff sim corners/crossings.toml noise --corner tt,ss_cold,ff_hot,ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs -j 3 --out build/runs/noise``
-     - 4.7 s
+     - 5.4 s
    * - noise_sch
      - ``signoff sim corners/crossings.toml noise --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/runs/noise_sch``
      - 1.9 s
    * - headroom_sch
      - ``signoff sim corners/crossings.toml headroom --corner tt,ss_cold,ff_hot,ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --schematic -j 3 --out build/runs/headroom_sch``
-     - 3.2 s
+     - 3.4 s
    * - thr
      - ``signoff sim corners/crossings.toml thresholds --corner tt,ss_cold,ff_hot,ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/runs/thr``
-     - 10 min 45 s
+     - 9 min 38 s
    * - thr_cross_sch
      - ``signoff sim corners/crossings.toml thresholds --corner ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs --samples 0 --schematic -j 3 --out build/runs/thr_cross_sch``
-     - 6 min 28 s
+     - 5 min 16 s
    * - far_nom
      - ``signoff sim corners/crossings.toml thresholds_normal --corner ss_cold --samples 0 --out build/runs/far_nom``
-     - 3 min 26 s
+     - 2 min 31 s
    * - far_mc
      - ``signoff sim corners/crossings.toml thresholds_normal --corner ss_cold --samples 2 -j 2 --out build/runs/far_mc``
-     - 6 min 49 s
+     - 5 min 28 s
    * - thr_sscold_mc
      - ``signoff sim corners/crossings.toml thresholds --corner ss_cold --samples 2 -j 2 --out build/runs/thr_sscold_mc``
-     - 3 min 10 s
+     - 3 min 3 s
    * - thr_hot_mc
      - ``signoff sim corners/crossings.toml thresholds --corner ss_lv_hot,ff_lv_hot --samples 4 -j 3 --out build/runs/thr_hot_mc``
-     - 10 min 53 s
+     - 10 min 39 s
