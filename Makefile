@@ -22,7 +22,7 @@ raw: all
 	signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/signoff/raw
 
 # Corners and crossings document, kept out of CI. The headroom bench probes devices by
-# their schematic names, so it runs on the schematic slice only. About 42 CPU-minutes.
+# their schematic names, so it runs on the schematic slice only. About 37 CPU-minutes.
 CROSS := signoff sim corners/crossings.toml
 ALL_CORNERS := tt,ss_cold,ff_hot,ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs
 CROSSINGS := ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs
