@@ -54,8 +54,13 @@ First review
      - Equaliser across the preamp outputs at the start of auto-zero, ph_o at
        least 25 ns at 20 MS/s.
      - The thresholds_fast bench precedes each decision with a conversion at the
-       far end of the window. The same test at 10 MS/s and the slow corner is not
-       run yet.
+       far end of the window. At 10 MS/s and ss_cold the thresholds_normal bench
+       does the same, and no threshold moves by more than one search step
+       (0.19 mV) from the threshold bench's, with a worst of 0.84 mV with and
+       without the far-end conversion, without mismatch and at seeds 1 and 2
+       (runs far_nom and far_mc against thr and thr_sscold_mc at commit
+       20fda96, Corners and crossings, Far-end memory at 10 MS/s). The row
+       threshold_normal runs the same bench at every corner.
    * - R5
      - A mode change during a conversion, or the first conversion after reset,
        gave a decision without auto-zero with valid high.
