@@ -29,13 +29,18 @@ def write_config(tmp_path):
     return config
 
 
-def test_table_per_corner(tmp_path):
+def values_file(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n"
                       "threshold,tt sample 1,1.5,mV,schematic\n"
                       "threshold,tt sample 2,3.25,mV,schematic\n"
                       "threshold,ff_hot sample 1,2.5,mV,schematic\n"
                       "slack,tt,0.12,ns,routed\n")
+    return values
+
+
+def test_table_per_corner(tmp_path):
+    values = values_file(tmp_path)
     rows = datasheet_rows.rows_of(write_config(tmp_path))
     assert [row["name"] for row in rows] == ["threshold", "slack", "own"]
     text = datasheet_rows.table(rows, datasheet_rows.read_values(values))
@@ -68,16 +73,6 @@ def test_missing_values_file_fails(tmp_path):
         datasheet_rows.main(["--config", str(config), "--values", str(tmp_path / "none.csv"),
                              "--run", "x", "-o", str(tmp_path / "out.rst")])
     assert stop.value.code != 0
-
-
-def values_file(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\n"
-                      "threshold,tt sample 1,1.5,mV,schematic\n"
-                      "threshold,tt sample 2,3.25,mV,schematic\n"
-                      "threshold,ff_hot sample 1,2.5,mV,schematic\n"
-                      "slack,tt,0.12,ns,routed\n")
-    return values
 
 
 def test_markdown_rows_match_the_datasheet(tmp_path):
