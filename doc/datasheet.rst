@@ -144,8 +144,8 @@ gives k, a hole below the crossing is filled (0000101 gives 2), and a lone 1 jus
 above the crossing counts as one more level (0010111 gives 4).
 
 Reset holds the auto-zero state of slot 4. Asserting rst_n clears several state
-bits at once, in an order set by the delays of the flip-flops. The gates that
-drive ph_l, ph_e, ph_g and byp therefore take their reset levels from rst_n
+bits at once, in an order set by the delays of the flip-flops. The decode gates
+of ph_l, ph_e, ph_g and byp therefore take their reset levels from rst_n
 directly, one gate delay after it falls and before any register clears, while
 ph_b, ph_a and ph_o only move towards their reset levels. A reset asserted
 anywhere in a conversion changes each phase at most once.
