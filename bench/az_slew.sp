@@ -48,7 +48,7 @@ while run < 4
   reset
   save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
   tran 0.1n 67.5n 0 1n
-  rusage traniter trantime
+  rusage traniter
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
   let q = vector(7)
@@ -89,5 +89,6 @@ while k < 7
 end
 print rise_ok fall_ok
 print rise_mv fall_mv
+.include cpu_time.inc
 .endc
 .end

@@ -55,7 +55,7 @@ while pass < 2
     end
     tran 0.1n $&tstop 0 $&tmax
     * reset clears ngspice's counts, so each transient prints its own work
-    rusage traniter trantime
+    rusage traniter
     let last = length(time) - 1
     let half = v(vdd)[last] / 2
 

@@ -11,10 +11,11 @@ vi vs 0 pwl(0 0.564
 .control
 save v(vin) v(code2) v(code1) v(code0) v(valid) v(xadc.vcm)
 tran 0.1n 935n 0 1n
-rusage traniter trantime
+rusage traniter
 meas tran vcm_v avg v(xadc.vcm) from=100n to=900n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(vin) v(code2) v(code1) v(code0) v(valid)
+.include cpu_time.inc
 .endc
 .end

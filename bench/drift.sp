@@ -7,5 +7,6 @@ let edge = 0
 compose temps values -40 25 125
 compose vdds values 0 0 0
 .include sweep.inc
+.include cpu_time.inc
 .endc
 .end

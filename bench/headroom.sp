@@ -35,5 +35,6 @@ let tail_ua = (@n.x1.xmt1.nsg13_lv_nmos[ids] + @n.x1.xmt2.nsg13_lv_nmos[ids] + @
 let tail_margin_mv = (v(x1.src) - @n.x1.xmt1.nsg13_lv_nmos[vdss]) * 1000
 let pair_margin_mv = (v(x1.dp) - v(x1.src) - @n.x1.xm2.nsg13_lv_nmos[vdss]) * 1000
 print vcm_v preamp_out_v tail_ua tail_margin_mv pair_margin_mv
+.include cpu_time.inc
 .endc
 .end

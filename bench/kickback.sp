@@ -14,9 +14,10 @@ alter ri = $&rsource
 
 save v(vs) v(vin) i(vi) v(code2) v(code1) v(code0) v(valid) v(xadc.ph_o) v(xadc.ph_l)
 tran 0.1n 535n 0 1n
-rusage traniter trantime
+rusage traniter
 set wr_singlescale
 set wr_vecnames
 wrdata kick.dat v(vs) v(vin) i(vi) v(code2) v(code1) v(code0) v(valid) v(xadc.ph_o) v(xadc.ph_l)
+.include cpu_time.inc
 .endc
 .end

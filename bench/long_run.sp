@@ -10,11 +10,12 @@ vi vs 0 pwl(0 {0.562 - 167.5n * slope} {tstop} {0.562 + (tstop - 167.5n) * slope
 .control
 save v(vdd) v(vin) v(code2) v(code1) v(code0) v(valid)
 tran 0.1n 8000n 0 1n
-rusage traniter trantime
+rusage traniter
 let end_us = time[length(time) - 1] * 1e6
 print end_us
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(vin) v(code2) v(code1) v(code0) v(valid)
+.include cpu_time.inc
 .endc
 .end

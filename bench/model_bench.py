@@ -4,6 +4,7 @@ from them, and the transistor thresholds of the same netlist at the same seed.""
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -41,7 +42,7 @@ def transient(alters):
         "option reltol = $&tolerance",
         f"save {probes} v(vdd) v(ph_l)",
         "tran 0.1n $&tstop 0 $&tmax",
-        "rusage traniter trantime",
+        "rusage traniter",
         "let last = length(time) - 1",
         "let half = v(vdd)[last] / 2",
         "let v10 = 0.2 * half",
@@ -145,6 +146,8 @@ def noise_deck(header, netlist, vdd):
             continue
         if line.lower().startswith(".include noise_sum.inc"):
             line = f".include {ROOT / 'bench' / 'noise_sum.inc'}"
+        if line.lower().startswith(".include cpu_time.inc"):
+            continue
         if line.lower().strip() == ".end":
             lines.append(f".param vdd={vdd}")
         lines.append(line)
@@ -331,6 +334,8 @@ def main(argv=None):
     except (RuntimeError, ValueError, KeyError, OSError) as problem:
         sys.exit(f"model bench: {problem}")
     print("\n".join(report(slices, stages, noise_mv, found, dnl, inl)))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU seconds {used.ru_utime + used.ru_stime:.2f}")
 
 
 if __name__ == "__main__":

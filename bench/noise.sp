@@ -67,5 +67,6 @@ alter vi ac = 1
 noise v(x1.lp, x1.ln) vi dec 20 1meg 100g
 setplot noise2
 .include noise_sum.inc
+.include cpu_time.inc
 .endc
 .end

@@ -44,7 +44,7 @@ vmy dy byp 0
 .control
 save v(vdd) i(vmb) i(vml) i(vme) i(vmg) i(vmo) i(vma) i(vmy)
 tran 0.05n 150n 0 0.1n
-rusage traniter trantime
+rusage traniter
 meas tran qb integ i(vmb) from=9n to=19n
 meas tran ql integ i(vml) from=29n to=39n
 meas tran qe integ i(vme) from=49n to=59n
@@ -61,5 +61,6 @@ let o_ff = qo * scale
 let a_ff = qa * scale
 let y_ff = qy * scale
 print b_ff l_ff e_ff g_ff o_ff a_ff y_ff
+.include cpu_time.inc
 .endc
 .end

@@ -6,7 +6,7 @@ vi vs 0 0.603
 .control
 save v(vdd) i(vdd) v(vrefp_s) i(vrp) v(vrefn_s) i(vrn)
 tran 0.1n 960n 0 1n
-rusage traniter trantime
+rusage traniter
 
 * eight conversions from the second one on
 let supply_p = -v(vdd) * i(vdd)
@@ -35,5 +35,6 @@ let period = 100n
 let switching_uw = supply_uw - quiet_uw
 let slices_switching_uw = switching_uw - logic_uw
 print quiet_uw switching_uw logic_uw slices_switching_uw
+.include cpu_time.inc
 .endc
 .end

@@ -12,7 +12,7 @@ vi vs 0 pwl(0 {0.568 - 167.5n * slope} {tstop} {0.568 + (tstop - 167.5n) * slope
 .control
 save v(vdd) v(vin) v(code2) v(code1) v(code0) v(valid) v(xadc.ph_o) v(xadc.ph_a) v(xadc.ph_b) v(xadc.ph_l)
 tran 0.1n 1935n 0 1n
-rusage traniter trantime
+rusage traniter
 
 * end of auto-zero in the fifth conversion
 let half = v(vdd)[0] / 2
@@ -28,5 +28,6 @@ print ph_o_to_ph_a_ps ph_a_to_ph_b_ps ph_b_to_ph_l_ns
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(vin) v(code2) v(code1) v(code0) v(valid)
+.include cpu_time.inc
 .endc
 .end

@@ -14,7 +14,7 @@ let tolerance = @vtol[dc]
 option reltol = $&tolerance
 save v(vdd) v(byp) v(ph_o)
 tran 0.1n $&tstop 0 $&tmax
-rusage traniter trantime
+rusage traniter
 meas tran byp_at_latch find v(byp) at=150n
 meas tran ph_o_top max v(ph_o) from=60n to=155n
 let bypass_v = byp_at_latch
@@ -38,5 +38,6 @@ let edge = 0
 let last_step_mv = 2000 * span / 2^steps
 let pinned = 7 * mean(abs(error) gt (1000 * span - 1.5 * last_step_mv))
 print pinned
+.include cpu_time.inc
 .endc
 .end

@@ -51,9 +51,10 @@ xlv lv valid vdd_clk 0 sg13g2_inv_1
 .control
 save v(rst_n) v(clk) v(xadc.ph_b) v(xadc.ph_l) v(xadc.ph_e) v(xadc.ph_g) v(xadc.ph_o) v(xadc.ph_a) v(xadc.byp) v(xadc.xctrl.phases_ph_b_delayed)
 tran 0.1n 2560n 0 0.5n
-rusage traniter trantime
+rusage traniter
 set wr_singlescale
 set wr_vecnames
 wrdata reset.dat v(rst_n) v(clk) v(xadc.ph_b) v(xadc.ph_l) v(xadc.ph_e) v(xadc.ph_g) v(xadc.ph_o) v(xadc.ph_a) v(xadc.byp) v(xadc.xctrl.phases_ph_b_delayed)
+.include cpu_time.inc
 .endc
 .end

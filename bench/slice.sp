@@ -63,7 +63,7 @@ while step < steps
   reset
   save v(q) v(vdd) v(ph_o) v(ph_a) v(ph_b) v(ph_g) v(ph_l)
   tran 0.1n 67.5n 0 1n
-  rusage traniter trantime
+  rusage traniter
   let last = length(time) - 1
   let half = v(vdd)[last] / 2
 
@@ -119,5 +119,6 @@ let threshold_mv = ((lo + hi) / 2 - ideal) * 1000
 let error_mv = abs(threshold_mv)
 print oa_gap_ns ab_gap_ns slowest_edge_ns
 print threshold_mv error_mv undecided
+.include cpu_time.inc
 .endc
 .end

@@ -33,7 +33,7 @@ xlv lv valid vdd_clk 0 sg13g2_inv_1
 .control
 save v(vdd) v(valid) v(code0) v(code1) v(code2) v(xadc.vcm)
 tran 0.1n 2240n 0 1n
-rusage traniter trantime
+rusage traniter
 
 * the first valid code, read as valid falls; vin = 0.603 V is code 4
 let half = v(vdd)[length(time) - 1] / 2
@@ -46,5 +46,6 @@ let first_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half)
 let first_code_error = abs(first_code - 4)
 let first_valid_ns = valid_rise * 1e9
 print vcm_at_release first_valid_ns first_code first_code_error
+.include cpu_time.inc
 .endc
 .end

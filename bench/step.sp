@@ -12,9 +12,10 @@ vi vs 0 pwl(0 0
 .control
 save v(vin) v(code2) v(code1) v(code0) v(valid)
 tran 0.1n 935n 0 1n
-rusage traniter trantime
+rusage traniter
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(vin) v(code2) v(code1) v(code0) v(valid)
+.include cpu_time.inc
 .endc
 .end

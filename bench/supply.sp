@@ -7,5 +7,6 @@ let edge = 0
 compose vdds values 1.08 1.2 1.32
 let temps = 0 * vdds - 999
 .include sweep.inc
+.include cpu_time.inc
 .endc
 .end

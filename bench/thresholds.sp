@@ -11,5 +11,6 @@ let vdd_now = 0
 let edge = 1
 .include bisect.inc
 .include errors.inc
+.include cpu_time.inc
 .endc
 .end

@@ -18,5 +18,6 @@ let vdd_now = 0
 let edge = 2
 .include bisect.inc
 .include errors.inc
+.include cpu_time.inc
 .endc
 .end

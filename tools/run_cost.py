@@ -8,7 +8,8 @@ from pathlib import Path
 
 TRANSIENT_START = "Initial Transient Solution"
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)\s*$")
-SECONDS = re.compile(r"^Transient analysis time = (\S+)\s*$")
+# printed once by each deck, and once by a command for all its ngspice runs
+SECONDS = re.compile(r"^ngspice CPU seconds (\S+)\s*$")
 # a run folder holds the log of its deck or of its command
 RUN_LOGS = ("run.log", "command.log")
 
@@ -18,7 +19,7 @@ class CostError(Exception):
 
 
 def log_cost(text, name="log"):
-    """(transients, iterations, seconds) of one ngspice log; every transient must print its counts."""
+    """(transients, iterations, CPU lines, CPU seconds) of one log; every transient must print its count."""
     started = iterations = counted = timed = 0
     seconds = 0.0
     for line in text.splitlines():
@@ -32,12 +33,11 @@ def log_cost(text, name="log"):
             try:
                 seconds += float(match.group(1))
             except ValueError:
-                raise CostError(f"{name}: analysis time not a number: {line}") from None
+                raise CostError(f"{name}: CPU time not a number: {line}") from None
             timed += 1
-    if counted != started or timed != started:
-        raise CostError(f"{name}: {started} transients, but {counted} iteration counts "
-                        f"and {timed} analysis times")
-    return started, iterations, seconds
+    if counted != started:
+        raise CostError(f"{name}: {started} transients, but {counted} iteration counts")
+    return started, iterations, timed, seconds
 
 
 def bench_of(run, root):
@@ -62,16 +62,21 @@ def config_cost(root):
     for run in runs:
         total = benches.setdefault(bench_of(run, root), [0, 0, 0, 0.0])
         total[0] += 1
+        run_transients = run_timed = 0
         for log in sorted(run.glob("*.log")):
-            transients, iterations, seconds = log_cost(log.read_text(errors="replace"), str(log))
-            total[1] += transients
+            transients, iterations, timed, seconds = log_cost(log.read_text(errors="replace"), str(log))
+            run_transients += transients
+            run_timed += timed
             total[2] += iterations
             total[3] += seconds
+        total[1] += run_transients
+        if run_transients and not run_timed:
+            raise CostError(f"{run}: {run_transients} transients and no CPU time")
     return benches
 
 
 def table(name, benches):
-    lines = [f"{name}: bench, runs, transients, transient iterations, transient CPU-minutes"]
+    lines = [f"{name}: bench, runs, transients, transient iterations, ngspice CPU-minutes"]
     for bench, (runs, transients, iterations, seconds) in sorted(benches.items()):
         lines.append(f"  {bench:<40} {runs:4d} {transients:6d} {iterations:10d} {seconds / 60:8.1f}")
     runs, transients, iterations, seconds = (sum(column) for column in zip(*benches.values()))
@@ -97,7 +102,7 @@ def main(argv=None):
         return 1
     print("\n".join(output))
     print(f"sign-off transient iterations: {iterations}")
-    print(f"sign-off transient CPU time: {seconds / 60:.1f} core-minutes")
+    print(f"sign-off ngspice CPU time: {seconds / 60:.1f} core-minutes")
     return 0
 
 
