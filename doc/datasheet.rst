@@ -274,64 +274,64 @@ With 1 kOhm alone and with a 5 pF filter capacitor added:
      - Average current
    * - tt
      - 0 V
-     - 239.7 mV
-     - 36.5 mV
-     - -0.523 pC
-     - -5.23 uA
+     - 239.2 mV
+     - 36.3 mV
+     - -0.516 pC
+     - -5.16 uA
    * - tt
      - 0.600 V
-     - 24.2 mV
+     - 23.8 mV
      - 2.3 mV
-     - 0.002 pC
-     - 0.02 uA
+     - 0.001 pC
+     - 0.01 uA
    * - tt
      - 1.2 V
-     - 220.9 mV
-     - 35.9 mV
-     - 0.553 pC
-     - 5.53 uA
+     - 220.4 mV
+     - 36.0 mV
+     - 0.545 pC
+     - 5.45 uA
    * - ss_cold
      - 0 V
-     - 217.7 mV
+     - 215.5 mV
      - 36.3 mV
-     - -0.547 pC
-     - -5.47 uA
+     - -0.541 pC
+     - -5.41 uA
    * - ss_cold
      - 0.600 V
-     - 17.9 mV
+     - 17.4 mV
      - 2.4 mV
-     - 0.002 pC
-     - 0.02 uA
+     - 0.001 pC
+     - 0.01 uA
    * - ss_cold
      - 1.08 V
-     - 164.5 mV
-     - 29.0 mV
-     - 0.454 pC
-     - 4.54 uA
+     - 163.3 mV
+     - 29.1 mV
+     - 0.446 pC
+     - 4.46 uA
    * - ff_hot
      - 0 V
-     - 244.9 mV
-     - 36.3 mV
-     - -0.542 pC
-     - -5.42 uA
+     - 245.4 mV
+     - 36.2 mV
+     - -0.536 pC
+     - -5.36 uA
    * - ff_hot
      - 0.600 V
-     - 39.3 mV
+     - 38.3 mV
      - 1.9 mV
      - 0.000 pC
      - 0.00 uA
    * - ff_hot
      - 1.32 V
-     - 292.0 mV
-     - 43.3 mV
-     - 0.655 pC
-     - 6.55 uA
+     - 290.0 mV
+     - 43.4 mV
+     - 0.643 pC
+     - 6.43 uA
 
 The charge and current are those of the 1 kOhm runs. The capacitor does not
-change them (the 5 pF runs agree within 0.003 pC, or 0.6 %). A negative charge means
+change them much (the 5 pF runs agree within 0.013 pC, or 2 %). A negative charge means
 that the converter pushes charge back into the source. At 0 V, for example,
 ``vin`` is pulled up towards the taps. The average current flows through the
-source resistance, so ``vin`` settles 4.5 to 6.5 mV away from the source
+source resistance, so ``vin`` settles 4.5 to 6.4 mV away from the source
 towards the window at the rails with 1 kOhm. Inside the window the slices
 above and below ``vin`` nearly cancel. At 0.600 V, the middle tap, the charge
 is at most 3 fC and ``vin`` sits within 0.03 mV of the source. At 0.578 and
@@ -340,13 +340,13 @@ is at most 3 fC and ``vin`` sits within 0.03 mV of the source. At 0.578 and
 code check below).
 
 We recommend the 1 kOhm source with 5 pF at the pin. The capacitor takes the
-kick charge, so the kick falls to 2.4 mV or less in the window (a third of an
-LSB) and to 43 mV or less at the rails. That is about 6 times less than with
+kick charge, so the kick falls to 2.5 mV or less in the window (a third of an
+LSB) and to 43.4 mV or less at the rails. That is about 6 times less than with
 1 kOhm alone at the rails and 7 to 20 times less in the window. Its time
 constant with the source is about 5 ns, short against the 25 ns or more
 between the edges that kick ``vin`` and the instants that sample it. In the
 window the residual is at most 0.04 mV with the capacitor. At the rails it
-reaches 1.9 mV. That does not matter there, but it is why we stop at 5 pF,
+reaches 2.1 mV. That does not matter there, but it is why we stop at 5 pF,
 since the recovery slows in proportion to the capacitor. With 2 pF at tt, the
 kick was 4.7 mV at 0.600 V and 74.3 mV at 0 V.
 
@@ -396,7 +396,8 @@ With 1 kOhm alone and with the capacitor, every valid code was 0 at 0 V and 7
 at vdd. At 0.600 V, which lies on the fourth threshold, the codes are not
 judged (every one was 4).
 
-The figures come from ``make kickback`` at commit 85c2580, which runs
+The figures come from ``make kickback`` at commit daa01f0, on the buffered
+phase stage, which runs
 
 ::
 
