@@ -3,23 +3,27 @@
 * steps, temp_now (C, or -999 to keep the corner's), vdd_now (V, or 0 to keep the
 * corner's) and edge (which conversion's phase edges to time, 0 for none), and the
 * sources vstop, vcap and vtol holding the end, step cap and reltol of the transient.
-* A bracket that never leaves an end of the window is searched again over the next
-* span beyond that end, in one step fewer, so the resolution stays 2 span / 2^steps and
-* a threshold outside the first window is found, not clipped. The other slices keep
-* their result while the widened ones are searched.
+* A bracket that never leaves an end of its window is searched again over the next
+* span beyond that end, in one step fewer, so the resolution stays 2 span / 2^steps, and
+* so on while that end lies more than half a span inside 6 mV from the centre. A
+* threshold outside the first window is thus found, not clipped. The other slices keep their result while
+* the widened ones are searched.
 let lo = centre - span
 let hi = centre + span
 let window_low = lo
 let window_high = hi
 let active = unitvec(7)
+let downward = unitvec(7)
+let upward = unitvec(7)
 let widened = 0
 let undecided = 0
 let oa_gap_ns = 0
 let ab_gap_ns = 0
 let slowest_edge_ns = 0
 let pass = 0
+let passes = 8
 let steps_now = steps
-while pass < 2
+while pass < passes
   let step = 0
   while step < steps_now
     let mid = (lo + hi) / 2
@@ -99,20 +103,23 @@ while pass < 2
     let step = step + 1
   end
 
-  * widen where a bracket kept an end of the first window
+  * widen where a bracket kept an end of its window, and only onwards: a widened window
+  * starts at the last bin of the one before, so its near end is a result
   let pass = pass + 1
-  if pass = 1
-    let width = hi - lo
-    let low_end = lo eq window_low
-    let high_end = hi eq window_high
-    let active = low_end + high_end
-    let widened = 7 * mean(active)
-    let lo = low_end * (window_low + width - span) + high_end * (window_high - width) + (1 - active) * lo
-    let hi = low_end * (window_low + width) + high_end * (window_high - width + span) + (1 - active) * hi
-    let steps_now = steps - 1
-    if widened = 0
-      let pass = 2
-    end
+  let width = hi - lo
+  let low_end = active * downward * (lo eq window_low) * (window_low gt (centre - 6m + span / 2))
+  let high_end = active * upward * (hi eq window_high) * (window_high lt (centre + 6m - span / 2))
+  let active = low_end + high_end
+  let downward = downward * (1 - high_end)
+  let upward = upward * (1 - low_end)
+  let widened = widened + 7 * mean(active)
+  let window_low = low_end * (window_low + width - span) + high_end * (window_high - width) + (1 - active) * window_low
+  let window_high = window_low + active * span + (1 - active) * (window_high - window_low)
+  let lo = active * window_low + (1 - active) * lo
+  let hi = active * window_high + (1 - active) * hi
+  let steps_now = steps - 1
+  if vecmax(active) = 0
+    let pass = passes
   end
 end
 let found = (lo + hi) / 2

@@ -1,5 +1,5 @@
 * Threshold rig: ladder, bias and seven slices, each slice with its own input, phases from the controller
-.param vdd=1.2 azen=1 rate=0 tcap=1n tstop=67.5n tolerance=3e-4
+.param vdd=1.2 azen=1 rate=0 tcap=1n tstop=67.5n tolerance=2e-4
 .param v1=0.576 v2=0.584 v3=0.592 v4=0.600 v5=0.608 v6=0.616 v7=0.624
 .param tjump=1 far1={v1} far2={v2} far3={v3} far4={v4} far5={v5} far6={v6} far7={v7}
 
@@ -80,11 +80,10 @@ cwa ph_a 0 40f
 cwy byp 0 40f
 
 * end, step cap and reltol of the transients, read by the search
-* The searches run at reltol 3e-4, which took 15 % fewer transient iterations than 2e-4
-* and 2e-4 1.2 times less time than 1e-4. Each move left a few thresholds one step
-* (0.19 mV) away and no worst of a corner moved. At 1e-3 about one search in ten
-* stopped with 'Timestep too small' on vrefp, ibias or ph_e, whatever the step cap and
-* absolute tolerances.
+* The searches run at reltol 2e-4, 1.2 times faster than at 1e-4, where 7 of the 112
+* thresholds at tt and ss_cold moved by one step (0.19 mV). At 3e-4 they took 15 % fewer
+* iterations, but one search of 24 stopped with 'Timestep too small' on vrefp in a CI
+* run, and at 1e-3 about one in ten did, whatever the step cap and absolute tolerances.
 vstop stop 0 {tstop}
 vcap cap 0 {tcap}
 vtol tol 0 {tolerance}

@@ -1,18 +1,21 @@
 * Threshold search at each pair of temps and vdds, keeping each threshold's span.
 let top = ideal - 1
 let bottom = ideal + 1
-* The first condition searches 3 mV around the ideal thresholds, the others 3 mV around
-* the first's, each widening where it must.
+* The first condition searches 3 mV either side of the ideal thresholds in five steps, the
+* others 1.5 mV either side of the first's in four, at the same resolution, each widening
+* where it must.
 let condition = 0
 while condition < length(temps)
   let temp_now = temps[condition]
   let vdd_now = vdds[condition]
   let centre = ideal
-  if condition > 0
-    let centre = first
-  end
   let span = 3m
   let steps = 5
+  if condition > 0
+    let centre = first
+    let span = 1.5m
+    let steps = 4
+  end
 .include bisect.inc
   if condition = 0
     let first = found

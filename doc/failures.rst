@@ -237,3 +237,11 @@ Timestep too small with loaded phase lines
   (which the rig uses) stopped one search step at ss_cold with 'Timestep too
   small' on the ladder tap. The slice bench keeps ngspice's default trtol.
 
+Timestep too small at reltol 3e-4
+  At reltol 3e-4 the threshold searches took 15 % fewer transient iterations
+  than at 2e-4, with the same worst threshold at each corner over all 24 seeds
+  of a trial run. In the clean-clone CI run of cbc5d57, though, the search at
+  ff_hot seed 3 stopped 4.5 ns into a transient with 'Timestep too small' on
+  vrefp, which voided the threshold row. The searches are back at 2e-4, where
+  no search has stopped in the CI runs so far.
+

@@ -107,6 +107,17 @@ def test_threshold_at_the_first_window_end(tmp_path, offset):
     assert figures["t1_mv"] == pytest.approx(offset, abs=RESOLUTION_MV), log
 
 
+def test_search_from_a_narrow_window_widens_as_far_as_it_must(tmp_path):
+    # 1.5 mV either side in four steps: the same resolution, widened three times for 4.9 mV
+    control = ("let centre = ideal\nlet span = 1.5m\nlet steps = 4\nlet temp_now = -999\nlet vdd_now = 0\n"
+               f".include {BENCH}/bisect.inc\n.include {BENCH}/errors.inc")
+    offsets = [4.9, -2.2, 0.4, 0, 0, 0, -1.2]
+    figures, log = run(deck(tmp_path, comparators(offsets), control))
+    for k, offset in enumerate(offsets):
+        assert figures[f"t{k + 1}_mv"] == pytest.approx(offset, abs=RESOLUTION_MV), log
+    assert figures["widened"] == 4
+
+
 def test_threshold_outside_window_reads_above_limit(tmp_path):
     # the widened window ends 5.81 mV from the ideal tap, so the search reads 5.72 mV
     figures, log = thresholds(tmp_path, comparators([9.0, 0, 0, 0, 0, 0, -12.0]))
