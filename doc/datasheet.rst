@@ -201,7 +201,7 @@ Since the input plate follows vin through auto-zero, a large change of vin
 between ph_g falling and ph_o falling (the last 25 ns of auto-zero at 10 MS/s)
 drives the preamp out of its linear range while the storage capacitors are
 charged, and that conversion's code is lost. The code is kept right when vin
-changes by at most 80 mV (10 LSB) in that interval, which is a slew of 3.2 V/us
+changes by at most 40 mV (5 LSB) in that interval, which is a slew of 1.6 V/us
 at the input. The next conversion whose auto-zero sees a settled input is right
 again, which the ``settled_input`` row checks.
 
@@ -215,8 +215,8 @@ again, which the ``settled_input`` row checks.
      - 120 mV
      - 80 mV
    * - ss_cold
-     - 80 mV
-     - 80 mV
+     - 160 mV
+     - 40 mV
    * - ff_hot
      - 160 mV
      - 80 mV
@@ -446,11 +446,39 @@ Threshold error
 
 The plot shows each threshold minus its ideal value at the threshold row's
 eight seeds and three corners. The worst of each corner (in the table above)
-comes from seed 8 at tt and ff_hot and seed 5 at ss_cold. Most thresholds sit slightly low: without mismatch they are 0.28 to
-0.66 mV below their ideal values at tt, within 0.47 mV at ss_cold and 0.47 to
-0.84 mV below at ff_hot (run nomm).
-At 20 MS/s and ss_cold (the stretch row threshold_20ms) the worst comes from
-seed 2.
+comes from seed 8, at t6. Most thresholds sit slightly low: without mismatch
+they are 0.47 to 0.84 mV below their ideal values at tt, 0.09 to 0.47 mV below
+at ss_cold and 0.66 to 0.84 mV below at ff_hot (run nomm). At 20 MS/s and ss_cold (the stretch row
+threshold_20ms) the worst comes from seed 5.
+
+Over the 56 thresholds of each corner the errors have these means and standard
+deviations, and the 4 mV limit lies this many standard deviations from the
+mean, on the side nearer to it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Standard deviation
+     - Limit from the mean
+   * - tt
+     - -0.48 mV
+     - 0.49 mV
+     - 7.2 standard deviations
+   * - ss_cold
+     - -0.11 mV
+     - 0.49 mV
+     - 8.0 standard deviations
+   * - ff_hot
+     - -0.75 mV
+     - 0.57 mV
+     - 5.7 standard deviations
+
+The threshold bench's runs of the CI run give these figures
+(``tools/threshold_plot.py`` with ``--limit 4``, which ``make datasheet``
+runs). The gaps at the end of auto-zero in the converter, and the gain in
+front of the latch:
 
 .. list-table::
    :header-rows: 1
@@ -460,19 +488,31 @@ seed 2.
      - ss_cold
      - ff_hot
    * - ph_o falling to ph_a falling, in the converter
-     - 1.08 ns
-     - 1.61 ns
-     - 0.92 ns
+     - 0.73 ns
+     - 1.04 ns
+     - 0.61 ns
    * - ph_a falling to ph_b rising
-     - 1.69 ns
-     - 2.60 ns
-     - 1.27 ns
+     - 0.71 ns
+     - 1.04 ns
+     - 0.58 ns
    * - gain from vin to the latch input, 2 alpha A beta (model bench, slice 1, seed 1)
-     - 5.43
-     - 6.50
-     - 4.12
+     - 5.48
+     - 6.70
+     - 4.14
 
 The gaps come from the ramp runs, the gain from the model bench's runs.
+
+Normal conversions
+~~~~~~~~~~~~~~~~~~
+
+The threshold row reads the conversion that reset releases, which is never
+flagged valid and has no equaliser phase or earlier decision before it. The
+row threshold_normal reads the second conversion at 10 MS/s instead, after a
+first one at the far end of the window (t1 to t4 at 0.632 V, t5 to t7 at
+0.568 V), at seeds 1 and 2. Its worst is 1.22, 0.84 and 1.78 mV at tt, ss_cold
+and ff_hot. Beside the threshold row's runs at the same seeds, every
+threshold at tt and ff_hot is the same, and two at ss_cold (t6 at seed 1, t1
+at seed 2) lie one search step, 0.19 mV, lower.
 
 Model
 ~~~~~
@@ -489,7 +529,7 @@ the measured noise gives the DNL and INL below at the worst run.
    :alt: DNL of codes 1 to 6 and INL at the seven thresholds, model, worst run
 
 The plot shows the worst of the model's eight runs, tt seed 4, with a DNL of
-0.21 LSB and an INL of 0.11 LSB. The row takes seeds 1 and 2 at each corner,
+0.20 LSB and an INL of 0.10 LSB. The row takes seeds 1 and 2 at each corner,
 and its worst comes from seed 2 at every corner. The latch offsets, up to 9 mV at the latch input or about 2 mV at vin
 after the gain, set most of it. At ff_hot the gain is lowest (4.1), which makes
 it the worst corner.
@@ -539,7 +579,7 @@ landing within 0.2 mV of every code centre and every threshold, at tt without
 mismatch (ramp row, CI run). Every code appears, in order, and every threshold lies
 between the last input that gave the lower code and the first that gave the
 higher one. Each of the seven sits just below that first input, as the
-thresholds of the threshold bench without mismatch (0.28 to 0.66 mV below their
+thresholds of the threshold bench without mismatch (0.47 to 0.84 mV below their
 ideal values at tt) predict.
 
 .. image:: transfer.png
@@ -549,10 +589,10 @@ ideal values at tt) predict.
 Power
 -----
 
-The converter takes 276.7 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
+The converter takes 278.7 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
 within the specification's 500 uW. Nearly all of it is drawn from vdd
-(230.5 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
-2.05 uA into vrefn. The clock buffer of the bench and the logic that reads the
+(232.2 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
+2.04 uA into vrefn. The clock buffer of the bench and the logic that reads the
 outputs are on a supply of their own and are not counted.
 
 The slices, the bias and the controller share vdd inside the converter, so the
@@ -562,10 +602,7 @@ The falling clock edges into slots 1, 5 and 7 move no phase, so their energy
 above the static draw is the controller's alone. We take its other five edges
 in a conversion as costing the same, which makes the logic figure an estimate.
 What is left is the switching of the slices: the StrongARM and SR latches, the
-switch drivers, and the controller driving the phase lines. The tail and bias
-currents come from the operating point of the same deck (an operating point of the power deck, run outside the repository), and
-their sum, 208.8 uW, agrees with the static draw that the bench measures in
-the transient, 208.9 uW.
+switch drivers, and the controller driving the phase lines.
 
 .. list-table::
    :header-rows: 1
@@ -574,28 +611,29 @@ the transient, 208.9 uW.
    * - Part
      - Power (uW)
      - Basis
-   * - tails
-     - 170.4
-     - 7 x 20.3 uA at 1.2 V, operating point
-   * - bias
-     - 38.4
-     - ibias 10.0 uA, mirror 11.1 uA and vcm replica 11.0 uA, operating point
+   * - tails and bias
+     - 208.8
+     - the static draw between edges; seven tails of 20.5 uA and the bias
+       branches make up nearly all of it
    * - logic
-     - 18.2
+     - 18.3
      - estimate, eight edges a conversion at the energy of the three that move
        no phase
    * - latches, switch drivers and phase lines
-     - 49.5
+     - 51.5
      - supply less the static draw and the logic
    * - ladder
      - 0.1
      - vrefp and vrefn
    * - total
-     - 276.7
-     - the ``power`` row; the parts add up to 276.6 uW, since the tails and
-       the bias come from the operating point
+     - 278.7
+     - the ``power`` row
 
-Each tail carries 20.3 uA from four 4 um fingers, twice the bias diode's two
+The split comes from the same run of the power bench. The tail current is that
+of the headroom bench at tt on the schematic slice (run headroom_sch of the
+corners document).
+
+Each tail carries about 20 uA from four 4 um fingers, twice the bias diode's two
 fingers of the same width. Narrow fingers carry less current per um than a
 wide device in the kit's model, so the diode and the tail use the same finger
 (Design failures, Tail current of the drawn slice).
@@ -624,11 +662,11 @@ fourteen tap and output lines.
      - 19,348
      - 7 x 2,764 um2, the drawn slice (Magic, ``layout/azflash_slice.tcl``)
    * - controller
-     - 3,745
+     - 3,900
      - the core of the controller as the stock flow places and routes it
-       (79 cells, 1,286 um2 of cells at 34 % utilisation, ``bash
-       flow/route.sh``); the flow's own block adds a 17.5 um ring for its
-       power grid, which the converter's grid replaces
+       (85 cells, 1,364 um2 of cells at 35 % utilisation, ``bash
+       flow/route.sh`` at commit 20fda96); the flow's own block adds a
+       17.5 um ring for its power grid, which the converter's grid replaces
    * - ladder
      - 1,900
      - ten rppd of 2 x 30.5 um at a 4 um pitch with their heads, about
@@ -659,26 +697,20 @@ Runs
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` on a clean clone of commit a0ded6a with an empty HOME, which
+     - ``.ci/run`` on a clean clone of commit ee02918 with an empty HOME, which
        runs ``signoff run`` on both configurations. The performance tables,
        the threshold, transfer and linearity plots and the figures of the
-       power, model, phase and flow sections come from its run folders
-       (``make datasheet``).
+       power, model, phase, normal-conversion and flow sections come from its
+       run folders (``make datasheet``).
    * - raw
      - ``signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot
-       --samples 8 -j 6 --out build/signoff/raw`` at commit a0ded6a, the
-       command of ``make raw`` with six runs at a time.
+       --samples 8 -j 7 --out build/signoff/raw`` at commit ee02918, the
+       command of ``make raw`` with seven runs at a time.
    * - az_slew
      - ``signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot``
-       at commit a0ded6a.
-   * - reset_assert
-     - ``signoff sim signoff/azflash.toml reset_assert --corner
-       tt,ss_cold,ff_hot`` at commit ed80bb6, before the tail and latch
-       changes of the slice, which left the switches that load the phase lines
-       as they were.
-   * - power split
-     - an operating point of the CI run's power deck, run outside the
-       repository, for the tail and bias currents.
+       at commit ee02918.
    * - nomm
      - ``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
-       --samples 0`` at commit a0ded6a, the thresholds without mismatch.
+       --samples 0`` at commit ee02918, the thresholds without mismatch.
+   * - kickback
+     - ``make kickback`` at commit daa01f0, whose circuit is that of ee02918.

@@ -27,8 +27,9 @@ First review
      - Phases end auto-zero in the order ph_g, ph_o, ph_a, ph_b. The controller
        builds the order from gate delays in kit cells.
      - ``ph_o_to_ph_a_ps`` and ``ph_a_to_ph_b_ps``, printed by the ramp bench on
-       transistors at every corner (858 and 1019 ps at tt, 1223 and 1525 ps at
-       ss_cold, 748 and 790 ps at ff_hot, ``signoff sim ramp``); the threshold and
+       transistors at every corner (730 and 712 ps at tt, 1037 and 1037 ps at
+       ss_cold, 609 and 585 ps at ff_hot in the clean-clone CI run of ee02918,
+       with the buffered phase stage of E3); the threshold and
        supply benches drive vin through 1 kOhm and the taps from the ladder (2 to
        8 kOhm).
    * - R2
@@ -150,11 +151,11 @@ otherwise.
        (see the note below the table and E6).
      - Threshold, drift, supply, threshold_20ms and threshold_normal rows,
        and the slice row, all on the controller's phases. With the buffered
-       phase stage (E3) and without mismatch the gaps at a slice are 0.73 and
-       0.71 ns at tt, 1.05 and 1.03 ns at ss_cold and 0.60 and 0.58 ns at
-       ff_hot, and the slowest edge (ph_b rising) 0.35, 0.45 and 0.28 ns
+       phase stage (E3) and without mismatch the gaps at a slice are 0.72 and
+       0.71 ns at tt, 1.03 and 1.03 ns at ss_cold and 0.60 and 0.58 ns at
+       ff_hot, and the slowest edge (ph_b rising) 0.35, 0.44 and 0.28 ns
        (``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
-       --samples 0`` at commit 20fda96, run thr_final_nom).
+       --samples 0`` at commit ee02918, run nomm).
    * - D2
      - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
        (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
@@ -196,8 +197,10 @@ otherwise.
        tt,ss_cold,ff_hot``). No cheap change of circuit or timing was found.
        After the slice's tail and latch changes the same bench keeps 120 and
        80 mV at tt, 80 and 80 mV at ss_cold and 160 and 80 mV at ff_hot (at
-       commit a0ded6a), so the datasheet states 80 mV as the input slew
-       condition.
+       commit a0ded6a). With the buffered phase stage (E3) it keeps 120 and
+       80 mV at tt, 160 and 40 mV at ss_cold and 160 and 80 mV at ff_hot
+       (same command at commit ee02918, run az_slew), so the datasheet now
+       states 40 mV as the input slew condition.
      - Row ``settled_input`` (step bench): conversions at 0 V and at vdd, then
        at the centres of codes 3 and 4 with a settled input, give no wrong
        code.
@@ -258,8 +261,187 @@ of 5455fe0).
 
 For R2 of the first review, the gain in front of the latch printed by the noise
 bench at 125 C is 4.52 at tt, 4.76 at ss_cold and 4.24 at ff_hot on the
-extracted slice (clean-clone CI run of a0ded6a), against 5.69, 5.90 and 5.43 on
-the schematic (``signoff sim signoff/azflash.toml noise --corner
-tt,ss_cold,ff_hot --schematic`` at the same commit). The extracted gates and
+extracted slice (clean-clone CI runs of a0ded6a and of ee02918 alike), against
+5.69, 5.90 and 5.43 on the schematic (``signoff sim signoff/azflash.toml noise
+--corner tt,ss_cold,ff_hot --schematic`` at a0ded6a). The extracted gates and
 latch inputs carry about 21 and 40 fF of wiring, which lowers both capacitive
 dividers. The noise row holds with 0.24 mV rms at most on the extracted slice.
+
+Review of the drawn converter
+-----------------------------
+
+The converter with its slice drawn and extracted into all seven places, the
+model, the controller's flow and the datasheet were reviewed once both
+configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Every threshold row read the one conversion that reset releases, which
+       the controller never flags valid. Reset holds ph_e low and no decision
+       precedes it, so the equaliser and the memory of an earlier decision
+       never acted where the rows look.
+     - serious
+     - The project's row threshold_normal (at most 4 mV) reads the second
+       conversion at 10 MS/s, after one at the far end of the window (t1 to t4
+       at 0.632 V, t5 to t7 at 0.568 V), on the threshold rig at tt, ss_cold
+       and ff_hot. signoff takes two seeds at least for a row with mismatch,
+       so it runs seeds 1 and 2.
+     - Row threshold_normal: 1.22, 0.84 and 1.78 mV at tt, ss_cold and ff_hot
+       in the clean-clone CI run of ee02918. Beside the threshold row's runs of
+       the same seeds in the same run (one rig netlist, so the same draws),
+       every threshold at tt and ff_hot is the same and two at ss_cold differ
+       by one search step, 0.19 mV (``tools/threshold_plot.py
+       build/signoff/azflash --bench thresholds_normal --beside
+       thresholds``, which ``make datasheet`` runs). Without mismatch every
+       threshold of the two benches agrees within one step at the three
+       corners (runs normal_nom and thr_levers2 at commit dd37e5c).
+   * - E2
+     - The crossings and the 10 MS/s far-end run were made on a slice that
+       has since changed three times, and the corners document showed the old
+       tail current.
+     - serious
+     - ``make crossings`` reruns every figure of the corners document, which
+       now names its runs at commit 20fda96.
+     - Corners and crossings: without mismatch the worst threshold over the
+       five crossings is 1.03 mV (ff_lv_hot and ss_lv_hot); with four seeds
+       at the hot crossings it is 2.16 mV at ss_lv_hot and 1.97 mV at
+       ff_lv_hot (run thr_hot_mc); the far-end run is in R4.
+   * - E3
+     - The kept phase stage drove the seven slices from single-strength gates:
+       ph_o's edge was 3.93 ns and ph_g's 2.72 ns at the slow corner, over
+       Liberty's 2.51 ns.
+     - moderate
+     - Every phase but byp leaves its decode through a buffer (buf_4, and
+       buf_2 for ph_e), and the delay cells that order the end of auto-zero
+       read the buffered lines. byp comes from an and2_2 and ph_b's delay is
+       the long cell, which keeps byp ahead of ph_o as the bypass turns on.
+       The SDC loads come from the phase_load bench.
+     - Row phase_drive (slew and capacitance violations of the routed
+       controller at both corners): 0. The slowest edge at a slice is now
+       0.35, 0.44 and 0.28 ns at tt, ss_cold and ff_hot (D1). Reset asserted
+       in every slot gives no glitch, and byp leads the delayed ph_b by 0.52,
+       0.74 and 0.46 ns (``signoff sim signoff/azflash.toml reset_assert
+       --corner tt,ss_cold,ff_hot`` at commit 20fda96, run reset2).
+   * - E4
+     - The LU.b count took any contacted p+ as a substrate tie, so a floating
+       tie passed.
+     - moderate
+     - A p+ tie counts only where its contact, metals and vias reach the top
+       cell's vss label, found with KLayout's LayoutToNetlist without the
+       substrate. A missing vss label is an error.
+     - Known-answer cases in ``tests/test_layout_rules.py`` (a strapped tie,
+       the same strap cut, a tie on vdd, a path through vias, a missing
+       label). The planted fault floating_ring (the first p+ ring's tap and
+       strap left out), which passes DRC and LVS, gives 33 LU.b violations
+       and fails row latchup_ties.
+   * - E5
+     - The slice bench loaded its phase lines with 40 fF of wire only.
+     - minor
+     - Each line also carries six slices' charge per volt (phase_load bench,
+       largest of the three corners), and the bench prints its gaps and edges.
+     - Slice row. In the clean-clone CI run of ee02918 the slice bench's gaps
+       and slowest edge over its eight seeds are 0.72 to 0.75, 0.73 to 0.74
+       and 0.32 to 0.34 ns at tt, 1.09 to 1.14, 1.09 to 1.12 and 0.47 to
+       0.49 ns at ss_cold, and 0.60 to 0.62, 0.58 to 0.60 and 0.24 to
+       0.25 ns at ff_hot, against 0.72 to 0.74, 0.71 to 0.72 and 0.34 to
+       0.35 ns, 1.03 to 1.07, 1.02 to 1.04 and 0.43 to 0.45 ns, and 0.60 to
+       0.61, 0.57 to 0.59 and 0.27 to 0.29 ns on the threshold rig.
+   * - E6
+     - The sign-off took 285 core-minutes in a clean-clone run, past what a
+       2-core CI machine can do in 120 minutes.
+     - serious for the project
+     - Every transient prints ngspice's iteration count and every deck its
+       CPU time, and ``.ci/run`` sums both by bench. The levers and what they
+       gave are listed below the table.
+     - ``.ci/run``. In the clean-clone CI run of ee02918 the sign-off took
+       1,586,480 transient iterations and 182.3 CPU-minutes, 151,771
+       iterations of them for the new row threshold_normal. The rows that
+       c19f1a5 had took 1,434,709 iterations, 72.8 % of its 1,970,789, so the
+       targets of 60 % and 180 CPU-minutes are missed (pending cpu.budget).
+   * - E7
+     - The datasheet gave no input kickback.
+     - minor
+     - The kickback bench (no row, ``make kickback``) gives the kick and the
+       charge per conversion at 0 V, in the window and at vdd, with 1 kOhm
+       alone and with 5 pF at the pin.
+     - azflash datasheet, Input kickback: with 1 kOhm the kick reaches 290 mV
+       at a rail and 38 mV in the window; 5 pF at the pin brings it to 43 mV
+       and 2.5 mV, with every code right 2 mV from a threshold.
+   * - E8
+     - The README sent the reader to the datasheet for its results, and
+       figures in this table (R1) and in the corners document were stale.
+     - minor
+     - The README opens with its row tables, written by ``make datasheet``
+       from the same values as the datasheet's. R1, D1, D2 and R4 and the
+       corners document were rerun.
+     - README, Results.
+
+For E6 we counted the work of the sign-off as ngspice's transient iterations,
+which the machine's load leaves alone, and tried these levers. Each was kept
+only where no threshold moved by more than one search step (0.19 mV) at tt,
+ss_cold and ff_hot without mismatch and the whole-converter benches gave the
+same codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Lever
+     - Count and effect
+     - Kept
+   * - trtol 15 in the threshold rig, with the search below
+     - 50,394 to 33,026 iterations for the three searches without mismatch
+       (runs thr_stage2 and thr_levers2); one threshold at tt moved by one step
+     - yes
+   * - the search starts 3 mV either side in five steps, and widens onwards
+       where a bracket keeps its end; later sweep conditions 1.5 mV either side
+       in four steps
+     - five transients a search in place of six; no search of the CI runs had
+       to widen; the supply bench took 78 transients in place of 90
+     - yes
+   * - the transient ends 4.5 ns after the latch in place of 12 ns
+     - at ss_cold every threshold read -5.72 mV, since q had not yet switched
+       (run thr_levers); 8 ns after the latch gave the same thresholds and
+       0.5 % fewer iterations (run thr_tstop635)
+     - no
+   * - reltol 3e-4 for the searches
+     - 15 % fewer iterations and the same worst threshold at each corner over
+       24 seeds (run thr_rel3_mc), but one search stopped with 'Timestep too
+       small' in the CI run of cbc5d57
+     - no
+   * - trtol 15 in the whole-converter benches
+     - step bench at three corners: 92,639 to 70,721 iterations, the same eight
+       codes, valid edges within 41 ps (runs step_plain and step_trtol)
+     - yes
+   * - the slice bench's search as the rig's
+     - 26,606 to 22,215 iterations at three corners without mismatch, the same
+       thresholds (runs slice_loaded2 and slice_narrow)
+     - yes
+   * - trtol 15 in the slice bench
+     - one step at ss_cold stopped with 'Timestep too small' once the phase
+       lines carried the six other slices
+     - no
+   * - the model bench's transistor search only at tt, where model_agreement
+       reads it
+     - already so since the model landed (``--search-corners tt``)
+     - yes
+
+The reference for E6 is the sign-off of c19f1a5 with nothing changed but the
+iteration counts of its transients (commit 1495319), run once on this machine:
+1,970,789 transient iterations (1,784,851 in the converter's configuration,
+185,938 in the slice's) and 249.3 CPU-minutes, the latter on a machine that
+was busy with other runs. By bench, the clean-clone CI run of ee02918 took
+these iterations against it: thresholds 274,562 (408,321), drift 119,087
+(177,506), supply 176,524 (269,222), thresholds_fast 157,601 (247,128), model
+209,263 (269,375), ramp 138,954 (175,316), step 71,078 (88,623), centres
+69,619 (89,648), startup 24,690 (30,666), power 22,813 (29,046) and the slice
+170,518 (185,938). The slice bench gained little, since its phase lines now
+carry six more slices (E5).
