@@ -52,7 +52,11 @@ double the corners of every corner row, and the threshold bench alone takes abou
 The slice is simulated as extracted from its layout (capacitance only), and the
 ladder, bias and controller as schematics. Every run below was made at commit
 20fda96, and each figure names its run, which is its folder under build/runs.
-The commands and their CPU times are listed at the end. signoff labels the rows
+At that commit the threshold searches ran at reltol 3e-4. They are back at
+2e-4 since, with the same circuit, and the threshold bench without mismatch at
+tt, ss_cold and ff_hot then moved one threshold by one step (t5 at tt, run nomm
+of the datasheet at ee02918). The commands and their CPU times are listed at
+the end. signoff labels the rows
 of these runs "met on the schematic", but the decks in the run folders include
 the extracted slice (open item tool.netlist_label).
 

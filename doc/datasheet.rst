@@ -348,7 +348,7 @@ between the edges that kick ``vin`` and the instants that sample it. In the
 window the residual is at most 0.04 mV with the capacitor. At the rails it
 reaches 2.1 mV. That does not matter there, but it is why we stop at 5 pF,
 since the recovery slows in proportion to the capacitor. With 2 pF at tt, the
-kick was 4.7 mV at 0.600 V and 74.3 mV at 0 V.
+kick was 4.7 mV at 0.600 V and 74.1 mV at 0 V.
 
 With the recommended source, every valid code was right 2 mV from a threshold
 at every corner, four conversions each:
@@ -408,9 +408,8 @@ phase stage, which runs
        --out build/runs/kickback_codes
 
 The 2 pF figures come from ``signoff sim signoff/azflash.toml kickback
---corner tt --at level=0,0.6 --at cfilter=2p,5p -j 2 --out
-build/runs/kick_cf_try``, run on the same deck and script as commit 3d38054
-before that commit was made.
+--corner tt --at level=0,0.6 --at cfilter=2p -j 2 --out build/runs/kick_2p``
+at commit ee02918.
 
 Performance
 -----------
