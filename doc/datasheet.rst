@@ -551,24 +551,25 @@ seeds (1 to 8) and corners, with a window eight times as wide and the same
      - Mean of the 56 errors
      - Spread (one sigma)
    * - tt
-     - 7.78 mV (t4, seed 4)
-     - -2.29 mV
-     - 1.88 mV
+     - 6.84 mV (t4, seed 4)
+     - -1.82 mV
+     - 1.86 mV
    * - ss_cold
-     - 7.59 mV (t4, seed 4)
-     - -2.00 mV
-     - 1.90 mV
+     - 7.22 mV (t4, seed 4)
+     - -1.82 mV
+     - 1.86 mV
    * - ff_hot
-     - 8.53 mV (t4, seed 4)
-     - -3.24 mV
-     - 1.96 mV
+     - 7.41 mV (t4, seed 4)
+     - -2.33 mV
+     - 1.99 mV
 
 .. image:: raw_threshold_error.png
    :alt: raw threshold minus ideal of each slice at each corner, eight seeds
 
 These figures come from the run raw (see Runs), at the commit of the CI run.
-The plot was made by ``tools/threshold_plot.py build/signoff/raw --bench raw``
-from the same runs.
+The plot was made by ``tools/threshold_plot.py build/signoff/raw --bench raw
+--corners tt,ss_cold,ff_hot --png doc/raw_threshold_error.png`` from the same
+runs, which also prints the means and spreads.
 
 Transfer
 ~~~~~~~~

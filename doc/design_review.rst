@@ -181,9 +181,10 @@ otherwise.
        conversion after reset. The threshold bench with ``--at azen=0`` does
        not serve, since it decides in the conversion that reset releases,
        which is always auto-zeroed: without mismatch at tt it gave -0.66 to
-       -1.03 mV, the auto-zeroed thresholds. The raw worst error is 7.78,
-       7.59 and 8.53 mV at tt, ss_cold and ff_hot (``make raw``'s command at
-       commit a0ded6a), and the datasheet gives it for every threshold.
+       -1.03 mV, the auto-zeroed thresholds. The raw worst error is 6.84,
+       7.22 and 7.41 mV at tt, ss_cold and ff_hot (``make raw``'s command at
+       commit ee02918, seven runs at a time), and the datasheet gives it for
+       every threshold.
    * - D4
      - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
        tt and ff_hot. The input plate still follows vin until ph_o falls, so a
