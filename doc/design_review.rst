@@ -241,7 +241,8 @@ Later changes brought the cost down. The
 threshold rig and the slice bench now run ``azflash_ctrl_timing``, which
 ``tools/ctrl_to_spice.py`` writes beside the controller: the 44 cells of the
 same synthesised netlist that drive the phases and byp, back to the clock,
-reset and control inputs (388 of its 712 MOSFETs). The encoder and the code
+reset and control inputs (388 of its 712 MOSFETs then, 412 of 736 with the
+buffers of E3). The encoder and the code
 registers read q and cannot act on the phases; each q keeps an inverter load.
 The controller's clock and state bits lose the inputs of those cells, which
 moved the gaps at tt by 6 and 23 ps (1.092 to 1.086 ns and 1.695 to 1.718 ns
