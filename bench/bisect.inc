@@ -6,8 +6,8 @@
 * A bracket that never leaves an end of its window is searched again over the next
 * span beyond that end, in one step fewer, so the resolution stays 2 span / 2^steps, and
 * so on while that end lies more than half a span inside 6 mV from the centre. A
-* threshold outside the first window is thus found, not clipped. The other slices keep their result while
-* the widened ones are searched.
+* threshold outside the first window is thus found, not clipped. The other slices
+* keep their result while the widened ones are searched.
 let lo = centre - span
 let hi = centre + span
 let window_low = lo

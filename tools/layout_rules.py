@@ -30,19 +30,19 @@ METALS = {
 # conducting layers from the contact up, each touching the next
 STACK = [
     ("Cont", CONT),
-    ("Metal1", (8, 0)),
+    ("Metal1", METALS["Metal1"]),
     ("Via1", (19, 0)),
-    ("Metal2", (10, 0)),
+    ("Metal2", METALS["Metal2"]),
     ("Via2", (29, 0)),
-    ("Metal3", (30, 0)),
+    ("Metal3", METALS["Metal3"]),
     ("Via3", (49, 0)),
-    ("Metal4", (50, 0)),
+    ("Metal4", METALS["Metal4"]),
     ("Via4", (66, 0)),
-    ("Metal5", (67, 0)),
+    ("Metal5", METALS["Metal5"]),
     ("TopVia1", (125, 0)),
     ("TopMetal1", (126, 0)),
     ("TopVia2", (133, 0)),
-    ("TopMetal2", (134, 0)),
+    ("TopMetal2", METALS["TopMetal2"]),
 ]
 TEXT = 25
 VSS = "vss"
