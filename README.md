@@ -87,9 +87,12 @@ transient iterations, of which the new row threshold_normal took 151,771. The
 longest bench run was the ramp at tt with 376 s. `.ci/run` prints each bench's
 iterations and CPU-minutes. The rows that commit c19f1a5 already had took
 1,434,709 iterations, 72.8 % of the 1,970,789 of its own sign-off with only the
-counts added (commit 1495319, run on this machine). The budgets of 60 % of
-those iterations and 180 CPU-minutes are therefore missed, which the pending
-list records with the levers tried.
+counts added (commit 1495319, run on this machine). A later clean-clone run of
+commit d23683c, which changes no netlist or bench, gave the same iterations and
+figures in 213.4 CPU-minutes (1745 s), so the CPU time varies with the
+machine's state while the counts do not. The budgets of 60 % of those
+iterations and 180 CPU-minutes are therefore missed, which the pending list
+records with the levers tried.
 
 Other figures:
 
