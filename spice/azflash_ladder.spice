@@ -13,15 +13,7 @@ xr8 t7 vrefp vss rppd w=2u l=30.5u
 * end dummies, on vss
 * Shorted onto vrefn and vrefp they hung two more r3_cmc devices on the reference nodes
 * for nothing; on vss they only keep the etch of the end segments equal.
-xrdn vss vss vss rppd w=2u l=30.5u
-xrdp vss vss vss rppd w=2u l=30.5u
-
-* estimated wire loads: tap lines run to the slices
-cw1 t1 vss 10f
-cw2 t2 vss 10f
-cw3 t3 vss 10f
-cw4 t4 vss 10f
-cw5 t5 vss 10f
-cw6 t6 vss 10f
-cw7 t7 vss 10f
+* 8 um long as drawn: only the head facing the end segment matters
+xrdn vss vss vss rppd w=2u l=8u
+xrdp vss vss vss rppd w=2u l=8u
 .ends azflash_ladder
