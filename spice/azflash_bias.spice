@@ -5,13 +5,20 @@ xmd1 ibias ibias vss vss sg13_lv_nmos w=4u l=2u       $ 10 uA diode in two of th
 xmd2 ibias ibias vss vss sg13_lv_nmos w=4u l=2u       $ second finger of the diode
 xmm1 pd vbn vss vss sg13_lv_nmos w=4u l=2u            $ 10 uA into the PMOS mirror, fingers as the diode's
 xmm2 pd vbn vss vss sg13_lv_nmos w=4u l=2u            $ second finger
-xrf  ibias vbn vss rppd w=0.5u l=38u                  $ 20 kOhm with the tail gates filters kickback off the reference
+xrf1 ibias f1 vss rppd w=0.5u l=19u                   $ 20 kOhm in two segments with the tail gates filters kickback off the reference
+xrf2 f1 vbn vss rppd w=0.5u l=19u                     $ second segment
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u            $ PMOS diode, 1 um for mirror accuracy at 10 uA
 xmpr vcm pd vdd vdd sg13_lv_pmos w=4u l=1u            $ 10 uA into the replica
 
 * replica of one preamp half
-xmr  vcm vcm vr vss sg13_lv_nmos w=10u l=0.5u        $ same W/L and current as one input device
-xrr  vr vss vss rppd w=0.5u l=68u                     $ 35 kOhm: vcm 0.7 V at typical, 0.35 V for the tail
+xmr1 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u       $ four fingers as one input device's, same W/L and current
+xmr2 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u
+xmr3 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u
+xmr4 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u
+xrr1 vr r1 vss rppd w=0.5u l=17u                      $ 36 kOhm in four segments as the loads': 0.38 V for the tail, vcm 0.73 V at typical
+xrr2 r1 r2 vss rppd w=0.5u l=17u
+xrr3 r2 r3 vss rppd w=0.5u l=17u
+xrr4 r3 vss vss rppd w=0.5u l=17u
 
 * vcm decoupling
 xcd1 vcm vss cap_cmim w=25u l=27u                     $ about 1 pF each
