@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all test signoff raw crossings clean
 
-all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds
+all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds build/layout/azflash_core.gds
 
 include flow/ctrl.mk
 include layout/layout.mk

@@ -9,10 +9,10 @@ vi vs 0 pwl(0 0.564
 + 530n 0.596 531n 0.604 630n 0.604 631n 0.612 730n 0.612 731n 0.620 830n 0.620 831n 0.628)
 
 .control
-save v(vin) v(code2) v(code1) v(code0) v(valid) v(xadc.vcm)
+save v(vin) v(code2) v(code1) v(code0) v(valid) v(xadc.xcore.vcm)
 tran 0.1n 935n 0 1n
 rusage traniter
-meas tran vcm_v avg v(xadc.vcm) from=100n to=900n
+meas tran vcm_v avg v(xadc.xcore.vcm) from=100n to=900n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(vin) v(code2) v(code1) v(code0) v(valid)

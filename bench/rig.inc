@@ -70,14 +70,33 @@ vrate rate_s 0 {vdd * rate}
 rrate rate_s rate 1k
 xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_timing
 
-* phase lines across the seven slices, as in the converter
-cwb ph_b 0 40f
-cwl ph_l 0 40f
-cwe ph_e 0 40f
-cwg ph_g 0 40f
-cwo ph_o 0 40f
-cwa ph_a 0 40f
-cwy byp 0 40f
+* Wiring of the drawn core outside its slices, taken from the core's extraction: each
+* net's capacitance there less that of its ports in the seven extracted slices
+* (tools/net_caps.py on both, at the commit that drew the core). vin is one bus in
+* the core, shared here among the seven inputs.
+cwb ph_b 0 62f
+cwl ph_l 0 27f
+cwe ph_e 0 65f
+cwg ph_g 0 63f
+cwo ph_o 0 50f
+cwa ph_a 0 60f
+cwy byp 0 67f
+cwvcm vcm 0 91f
+cwvbn vbn 0 71f
+cw1 t1 0 9f
+cw2 t2 0 9f
+cw3 t3 0 9f
+cw4 t4 0 9f
+cw5 t5 0 9f
+cw6 t6 0 9f
+cw7 t7 0 9f
+cwi1 vin1 0 8f
+cwi2 vin2 0 8f
+cwi3 vin3 0 8f
+cwi4 vin4 0 8f
+cwi5 vin5 0 8f
+cwi6 vin6 0 8f
+cwi7 vin7 0 8f
 
 * end, step cap and reltol of the transients, read by the search
 * The searches run at reltol 2e-4, 1.2 times faster than at 1e-4, where 7 of the 112

@@ -35,15 +35,20 @@ vaz az_en 0 {vdd}
 vrate rate 0 0
 xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_timing
 
-* phase lines: 40 fF of wire along the row and the six other slices, taken as the largest
-* charge per volt of one extracted slice over the three corners (phase_load bench), times six
-cwb ph_b 0 180f
-cwl ph_l 0 165f
-cwe ph_e 0 135f
-cwg ph_g 0 165f
-cwo ph_o 0 160f
-cwa ph_a 0 165f
-cwy byp 0 140f
+* Phase lines carry the six other slices, taken as the largest charge per volt of one
+* extracted slice over the three corners (phase_load bench) times six, and the core's
+* wiring outside its slices, as in the threshold rig
+cwb ph_b 0 202f
+cwl ph_l 0 152f
+cwe ph_e 0 160f
+cwg ph_g 0 188f
+cwo ph_o 0 170f
+cwa ph_a 0 185f
+cwy byp 0 167f
+cwt t4 0 9f
+cwvcm vcm 0 91f
+cwvbn vbn 0 71f
+cwi vin 0 8f
 
 .control
 * Bisection over 6 mV around the tap in five steps, 0.19 mV at the end, as in the rig.

@@ -31,14 +31,14 @@ xlc2 lc2 code2 vdd_clk 0 sg13g2_inv_1
 xlv lv valid vdd_clk 0 sg13g2_inv_1
 
 .control
-save v(vdd) v(valid) v(code0) v(code1) v(code2) v(xadc.vcm)
+save v(vdd) v(valid) v(code0) v(code1) v(code2) v(xadc.xcore.vcm)
 tran 0.1n 2240n 0 1n
 rusage traniter
 
 * the first valid code, read as valid falls; vin = 0.603 V is code 4
 let half = v(vdd)[length(time) - 1] / 2
 meas tran valid_rise when v(valid)=half rise=1
-meas tran vcm_at_release find v(xadc.vcm) at=2u
+meas tran vcm_at_release find v(xadc.xcore.vcm) at=2u
 meas tran bit0 find v(code0) when v(valid)=half fall=1
 meas tran bit1 find v(code1) when v(valid)=half fall=1
 meas tran bit2 find v(code2) when v(valid)=half fall=1

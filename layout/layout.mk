@@ -14,7 +14,22 @@ $(LAYOUT_BUILD)/azflash_slice.gds: layout/azflash_slice.tcl tools/gds_fix.py
 	@grep "^azflash_slice:" $(LAYOUT_BUILD)/azflash_slice.log
 	$(LAYOUT_PYTHON) tools/gds_fix.py $@
 
-.PHONY: slice-layout slice-png
+# The core reads the slice's fixed GDS as it is and draws the ladder and bias around it
+$(LAYOUT_BUILD)/azflash_core.gds: layout/azflash_core.tcl layout/azflash_ladder.tcl layout/azflash_bias.tcl \
+		$(LAYOUT_BUILD)/azflash_slice.gds tools/gds_fix.py
+	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/azflash_core.tcl \
+		</dev/null >$(LAYOUT_BUILD)/azflash_core.log 2>&1
+	@grep "^azflash_core:" $(LAYOUT_BUILD)/azflash_core.log
+	$(LAYOUT_PYTHON) tools/gds_fix.py $@
+
+$(LAYOUT_BUILD)/azflash_core.lef: $(LAYOUT_BUILD)/azflash_core.gds
+
+.PHONY: slice-layout slice-png core-layout core-png
+core-layout: $(LAYOUT_BUILD)/azflash_core.gds
+
+core-png: $(LAYOUT_BUILD)/azflash_core.gds tools/layout_png.py
+	$(LAYOUT_PYTHON) tools/layout_png.py $< doc/core_layout.png --width 960 --height 330
+
 slice-layout: $(LAYOUT_BUILD)/azflash_slice.gds
 
 slice-png: $(LAYOUT_BUILD)/azflash_slice.gds tools/layout_png.py

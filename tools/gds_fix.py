@@ -20,6 +20,9 @@ def add_extblock(layout):
     for cell in layout.each_cell():
         if not cell.name.startswith("rppd"):
             continue
+        # cells read back from a fixed GDS have their marker already
+        if not cell.shapes(extblock).is_empty():
+            continue
         for shape in cell.shapes(psd).each():
             cell.shapes(extblock).insert(shape)
             count += 1
