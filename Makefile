@@ -45,6 +45,15 @@ kickback: all
 	signoff sim signoff/azflash.toml kickback --corner tt,ss_cold,ff_hot --at level=0,0.6,vdd --at cfilter=0,5p -j 2 --out build/runs/kickback
 	signoff sim signoff/azflash.toml kickback --corner tt,ss_cold,ff_hot --at level=0.578,0.598,0.602,0.622 --at cfilter=5p -j 2 --out build/runs/kickback_codes
 
+# The converter's own seven thresholds on the drawn core, each from a 0.5 mV staircase,
+# beside the threshold rig's without mismatch, for the corners document. Kept out of CI,
+# since its 21 staircases take about 2 CPU-hours.
+.PHONY: staircase
+staircase: all
+	signoff sim signoff/core.toml staircase --corner tt,ss_cold,ff_hot --at number=1,2,3,4,5,6,7 -j 3 --out build/runs/staircase
+	signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/runs/staircase_rig
+	$(PYTHON) tools/staircase_gap.py build/runs/staircase/spec/staircase build/runs/staircase_rig/spec/thresholds
+
 clean:
 	rm -rf build
 

@@ -112,6 +112,14 @@ def measure(path, vdd, lead, window, bits, near, staircase=None):
     return "\n".join(lines)
 
 
+def threshold_number(text):
+    # signoff passes a swept parameter as 4 or 4.0
+    value = float(text)
+    if not value.is_integer():
+        raise argparse.ArgumentTypeError(f"not a whole number: {text}")
+    return int(value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", help="ngspice wrdata of v(vin), v(code2..0) and v(valid)")
@@ -119,7 +127,7 @@ def main(argv=None):
     parser.add_argument("--lead", type=float, required=True,
                         help="decision instant before the valid rising edge, s")
     parser.add_argument("--near", type=float, help="distance from each threshold, V")
-    parser.add_argument("--staircase", type=int, metavar="NUMBER",
+    parser.add_argument("--staircase", type=threshold_number, metavar="NUMBER",
                         help="find threshold NUMBER (1 is the lowest) from a rising staircase")
     parser.add_argument("--window", type=float, nargs=2, default=(0.568, 0.632),
                         metavar=("BOTTOM", "TOP"), help="ladder ends, V")

@@ -11,6 +11,8 @@ vrn vrefn_s 0 0.568
 rrn vrefn_s vrefn 100
 ib vdd ibias 10u
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 azflash_ladder
+* tap wiring, from the core's extraction as in the threshold rig
+cwt t4 0 9f
 xbias ibias vbn vcm vdd 0 azflash_bias
 vi vs 0 dc 0.6 ac 1
 ri vs vin 1k

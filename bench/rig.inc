@@ -72,16 +72,16 @@ xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_
 
 * Wiring of the drawn core outside its slices, taken from the core's extraction: each
 * net's capacitance there less that of its ports in the seven extracted slices
-* (tools/net_caps.py on both, at the commit that drew the core). vin is one bus in
-* the core, shared here among the seven inputs.
-cwb ph_b 0 62f
-cwl ph_l 0 27f
-cwe ph_e 0 65f
-cwg ph_g 0 63f
-cwo ph_o 0 50f
-cwa ph_a 0 60f
-cwy byp 0 67f
-cwvcm vcm 0 91f
+* (tools/net_caps.py on both extractions). vin is one bus in the core, shared here
+* among the seven inputs.
+cwb ph_b 0 37f
+cwl ph_l 0 25f
+cwe ph_e 0 38f
+cwg ph_g 0 49f
+cwo ph_o 0 32f
+cwa ph_a 0 35f
+cwy byp 0 39f
+cwvcm vcm 0 90f
 cwvbn vbn 0 71f
 cw1 t1 0 9f
 cw2 t2 0 9f

@@ -38,15 +38,15 @@ xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_
 * Phase lines carry the six other slices, taken as the largest charge per volt of one
 * extracted slice over the three corners (phase_load bench) times six, and the core's
 * wiring outside its slices, as in the threshold rig
-cwb ph_b 0 202f
-cwl ph_l 0 152f
-cwe ph_e 0 160f
-cwg ph_g 0 188f
-cwo ph_o 0 170f
-cwa ph_a 0 185f
-cwy byp 0 167f
+cwb ph_b 0 177f
+cwl ph_l 0 150f
+cwe ph_e 0 133f
+cwg ph_g 0 174f
+cwo ph_o 0 152f
+cwa ph_a 0 160f
+cwy byp 0 139f
 cwt t4 0 9f
-cwvcm vcm 0 91f
+cwvcm vcm 0 90f
 cwvbn vbn 0 71f
 cwi vin 0 8f
 

@@ -80,7 +80,10 @@ array set column {
 # Busses on Metal5 above the capacitor arrays, where the slice has no Metal5.
 # Each runs the whole row and drops a via onto its column in every slice, so
 # a phase line crosses the columns of both halves of a slice alike.
-set bus_y {vbn 38.8 vin 39.6 vcm 40.4 ph_a 41.2 ph_b 42.0 ph_g 42.8 ph_e 43.6 byp 44.4 ph_o 45.2 ph_l 61.8}
+# The phase busses sit 1.6 um apart, and ph_a and ph_b, which switch 0.7 ns apart
+# at the end of auto-zero, are not neighbours. At 0.8 um in the slice's order the
+# busses added 27 fF between those two to the 31 fF inside the seven slices.
+set bus_y {vbn 38.8 vin 39.6 vcm 40.4 ph_g 41.2 ph_b 42.8 ph_e 44.4 ph_a 46.0 byp 47.6 ph_o 49.2 ph_l 61.8}
 set bias_edge 126.5
 
 # Phase lines turn up to the controller's edge on Metal4, left of slice 1
@@ -132,13 +135,16 @@ foreach k $slices {
 
 # Supplies: wide Metal5 rails along the row, strapped down to every supply
 # column of each slice and joined to the bias's pins
-set vdd_rail {47.5 49.5}
+set vdd_rail {53.0 55.0}
 set vss_rail {63.5 65.5}
-rect metal5 $left_edge [lindex $vdd_rail 0] [expr {$bias_edge + 0.5}] [lindex $vdd_rail 1]
+rect metal5 $left_edge [lindex $vdd_rail 0] [expr {[centre 7] + 15.5}] [lindex $vdd_rail 1]
 rect metal5 $left_edge [lindex $vss_rail 0] [expr {$bias_edge + 0.5}] [lindex $vss_rail 1]
+
+# past the phase busses' ends the vdd rail steps down to the bias's pin
+rect metal5 [expr {[centre 7] + 14.5}] 47.5 [expr {$bias_edge + 0.5}] [lindex $vdd_rail 1]
 foreach k $slices {
     foreach dx {-15.2 15.2} {
-        foreach y {48.0 49.0} {pad via4 [expr {[centre $k] + $dx}] $y}
+        foreach y {53.5 54.5} {pad via4 [expr {[centre $k] + $dx}] $y}
     }
     foreach dx {-13.4 -7.2 7.2 13.4} {
         foreach y {64.0 65.0} {pad via4 [expr {[centre $k] + $dx}] $y}

@@ -181,3 +181,10 @@ def test_staircase_not_monotonic_fails(tmp_path):
     result = run_staircase(path, 3)
     assert result.returncode == 1
     assert "not monotonic" in result.stderr
+
+
+def test_staircase_number_as_signoff_writes_it(tmp_path):
+    path = held_case(tmp_path / "float.dat", inputs=staircase_inputs(5),
+                     thresholds=moved(5, 0.0007))
+    assert staircase_figures(path, "5.0")["threshold_mv"] == 608.75
+    assert run_staircase(path, "5.5").returncode == 2

@@ -119,6 +119,34 @@ capacitors sit above the loads and the pair, the p side left and the n side
 right. DRC (the kit's KLayout deck), LVS and the project's own LU.b and
 wide-line spacing counts are clean.
 
+### The drawn core
+
+![layout of the analog core](doc/core_layout.png)
+
+The analog core holds the seven drawn slices at a 35 um pitch, the ladder in one
+row under them and the bias block at the right end, drawn by
+`layout/azflash_core.tcl`. It is 304.36 x 94.52 um (28,768 um2). The script reads
+the slice's GDS as it is and sources `layout/azflash_ladder.tcl` and
+`layout/azflash_bias.tcl`, which draw the other two blocks from the kit's
+generators. The busses run along the row on Metal5 above the capacitor arrays,
+where the slice has no Metal5, and each drops a via onto its column in every
+slice, so a phase line crosses both halves of a slice alike. The taps rise in the
+4.4 um lanes between the slices' capacitor arrays and turn in just above them.
+`make` builds the GDS and the LEF (`build/layout/azflash_core.lef`), and
+`make core-png` draws the picture above.
+
+The controller sits above the core. Positions are in the core's coordinates,
+with slice 4 centred at x = 0 and the slices' bottom at y = 0.
+
+| Pin | Layer | Edge, position | Reason |
+|---|---|---|---|
+| ph_a, ph_b, ph_g, ph_e, byp, ph_o, ph_l | Metal4 | top, x = -124.0 to -128.8 in 0.8 um steps | the controller drives them from above; they leave their busses left of slice 1 |
+| therm0 to therm6 | Metal5 | top, 16.01 um right of each slice's centre | each SR latch output goes straight up to the controller |
+| vin | Metal5 | left, y = 39.6 | the divided buck output enters at the end away from the bias block, on a bus between vbn and vcm rather than beside a phase line |
+| vrefn, vrefp | Metal5 | bottom, x = -122.5 and 157.5 | the chip's reference feeds each end of the ladder on its own line, so no other current shares it |
+| ibias | Metal4 | right, y = 10.6 to 11.4 | next to the bias diode, the shortest way from the chip's current reference |
+| vdd, vss | Metal5 | left, rails at y = 47.5 to 49.5 and 63.5 to 65.5 | the 2 um rails run the whole row to the bias block and strap onto every supply column of each slice |
+
 ## Use
 
 Set up once, then build and run the sign-off:
