@@ -642,14 +642,11 @@ wide device in the kit's model, so the diode and the tail use the same finger
 Area
 ----
 
-The slice is drawn and the controller is placed and routed. The slice's layout
-is 34.22 x 80.78 um (2,764 um2), with its MIM capacitors above the devices. The
-ladder and the bias have no layout yet, so the area of the converter below is an
-estimate. We take seven slices side by side (240 um wide), the controller's
-routed core, and a footprint for the ladder and the bias from their largest
-parts. The wiring between the
-blocks gets a channel along the slices for the ten lines that cross them and the
-fourteen tap and output lines.
+The analog core is drawn whole: the seven slices at a 35 um pitch, the ladder
+under them, the bias block at the right end and the busses along the row
+(``layout/azflash_core.tcl``, LVS against ``spice/azflash_core.spice`` in
+``signoff run signoff/core.toml``). The controller is placed and routed on its
+own and sits above the core, facing its phase and thermometer pins.
 
 .. list-table::
    :header-rows: 1
@@ -658,29 +655,25 @@ fourteen tap and output lines.
    * - Block
      - Area (um2)
      - Basis
-   * - seven slices
-     - 19,348
-     - 7 x 2,764 um2, the drawn slice (Magic, ``layout/azflash_slice.tcl``)
+   * - analog core
+     - 28,768
+     - 304.36 x 94.52 um, drawn; it holds the seven slices (34.22 x 80.78 um
+       each), the ladder (303.72 x 8.15 um with its ring) and the bias block
+       (44.00 x 80.00 um, its two 25 x 27 um MIM capacitors stacked over the
+       devices)
    * - controller
      - 3,900
      - the core of the controller as the stock flow places and routes it
        (85 cells, 1,364 um2 of cells at 35 % utilisation, ``bash
        flow/route.sh`` at commit 20fda96); the flow's own block adds a
        17.5 um ring for its power grid, which the converter's grid replaces
-   * - ladder
-     - 1,900
-     - ten rppd of 2 x 30.5 um at a 4 um pitch with their heads, about
-       40 x 35 um, plus 3 um on each side for a substrate ring
-   * - bias
-     - 1,900
-     - the two 25 x 27 um MIM decoupling capacitors of vcm side by side, with
-       the bias devices below them, plus 3 um on each side for a substrate ring
-   * - wiring between blocks
-     - 2,900
-     - about 24 lines at a 0.5 um pitch along the 240 um row of slices
    * - converter
-     - about 30,000 (0.030 mm2)
-     - sum of the above
+     - about 32,700 (0.033 mm2)
+     - the two blocks side by side, without a channel between them
+
+.. image:: core_layout.png
+   :alt: layout of the analog core
+   :width: 640
 
 .. image:: slice_layout.png
    :alt: layout of one slice
