@@ -63,6 +63,7 @@ RUNS ?= build/signoff
 datasheet:
 	$(PYTHON) tools/datasheet_rows.py --config signoff/azflash.toml --values $(RUNS)/azflash/spec/values.csv --run "$(RUN)" -o doc/datasheet_rows.rst --readme README.md
 	$(PYTHON) tools/datasheet_rows.py --config signoff/slice.toml --values $(RUNS)/slice/spec/values.csv --run "$(RUN)" -o doc/slice_rows.rst --readme README.md
+	$(PYTHON) tools/datasheet_rows.py --config signoff/core.toml --values $(RUNS)/core/spec/values.csv --run "$(RUN)" -o doc/core_rows.rst --readme README.md
 	$(PYTHON) tools/threshold_plot.py $(RUNS)/azflash --bench thresholds --corners tt,ss_cold,ff_hot --limit 4 --png doc/threshold_error.png
 	$(PYTHON) tools/threshold_plot.py $(RUNS)/azflash --bench thresholds_normal --beside thresholds --corners tt,ss_cold,ff_hot
 	$(PYTHON) tools/transfer_plot.py $(RUNS)/azflash/spec/ramp/tt/ramp.dat --vdd 1.2 --lead 37.5e-9 --png doc/transfer.png

@@ -415,11 +415,14 @@ Performance
 -----------
 
 The table holds every row of the specification, the project's own rows and
-the rows of the slice alone. Each figure is the worst over the row's seeds at
-that corner. A dash means that the row does not run at that corner. The
-thresholds, drift, supply, noise, ramp and power rows run the drawn and
-extracted slice (capacitance only) in all seven places, with the ladder, the
-bias and the controller's kit cells as schematics.
+the rows of the slice and of the core alone. Each figure is the worst over the
+row's seeds at that corner. A dash means that the row does not run at that
+corner. The threshold, drift, supply and noise rows run the drawn and extracted
+slice (capacitance only) in all seven places, with the ladder, the bias and the
+controller's kit cells as schematics and the core's wiring as estimates taken
+from its extraction. The ramp, power, centres, step and start-up rows run the
+whole converter on the drawn core, extracted whole with its slices, ladder,
+bias and busses, and the controller's kit cells.
 
 The converter's rows (``signoff/azflash.toml``):
 
@@ -431,11 +434,18 @@ rules on its layout (``signoff/slice.toml``):
 
 .. include:: slice_rows.rst
 
-Both tables are written by ``make datasheet`` from the sign-off values of the
+The analog core, drawn and extracted whole, in the converter with the
+controller's kit cells: the eight code centres and 2 mV either side of each
+threshold, with the project's own counts of the kit's LU.b and wide-line
+spacing rules on its layout (``signoff/core.toml``):
+
+.. include:: core_rows.rst
+
+The tables are written by ``make datasheet`` from the sign-off values of the
 clean-clone CI run named under Runs. The rows threshold_20ms and dnl are stretch rows,
 which gate nothing, and both are met. The transistor rows run on the
-extracted slices even where signoff labels them "met on the schematic", since
-only the ladder, the bias and the controller are schematics there.
+extracted slices or core even where signoff labels them "met on the schematic",
+since only the ladder, the bias and the controller are schematics there.
 
 Threshold error
 ~~~~~~~~~~~~~~~

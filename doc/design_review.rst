@@ -447,3 +447,84 @@ these iterations against it: thresholds 274,562 (408,321), drift 119,087
 69,619 (89,648), startup 24,690 (30,666), power 22,813 (29,046) and the slice
 170,518 (185,938). The slice bench gained little, since its phase lines now
 carry six more slices (E5).
+
+Review of the drawn-core plan
+-----------------------------
+
+The plan for the drawn core (Architecture, The drawn core) was reviewed against
+signoff's rules for drawn blocks and the benches before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The core's schematic would include the ladder's 10 fF tap estimates,
+       and signoff's LVS refuses ideal elements.
+     - serious
+     - The slice, ladder, bias and core schematics hold devices only. The
+       threshold rig, the slice bench and the noise bench carry their own
+       estimates of the core's wiring: each net's capacitance in the core's
+       extraction less that of its ports in the seven extracted slices
+       (``tools/net_caps.py``). That is 25 to 49 fF on the phase lines, 90 fF
+       on vcm, 71 fF on vbn, 9 fF a tap and 8 fF a slice's share of the vin
+       bus.
+     - LVS of azflash_core in ``signoff run signoff/core.toml``.
+   * - C2
+     - With the core listed only in its own configuration, every
+       whole-converter row of the converter's configuration would still
+       simulate the core's schematic with estimated busses.
+     - serious
+     - ``signoff/azflash.toml`` lists azflash_core with its layout as well
+       as the slice. The whole-converter benches simulate the core's flat
+       extraction, which holds its slices, and the threshold rig keeps seven
+       extracted slices with the ladder and bias schematics.
+     - The cells of each run: ``azflash_core, extracted by Magic`` in the
+       centres runs (run centres_core at commit 9698c62) and the extracted
+       slice in the threshold runs (run thr_core_nom2), and the same in the
+       CI run's folders.
+   * - C3
+     - The eight code centres sit 4 mV from each threshold, so a 3 mV shift
+       from a coupled bus passes them.
+     - serious
+     - The core bench also converts 2 mV either side of each threshold, and
+       the project's row core_flips counts those decided on the wrong side. A
+       planted fault runs a branch of ph_b under the bottom plate of one
+       slice's coupling capacitor on the p side only (0.84 fF onto gp against
+       0.07 fF as drawn). LVS passes it, and it moves t4 by 1.2 to 3.2 mV.
+     - Fault coupled_phase: the centres all right and one flip (0.598 V read
+       as code 4) at tt (run coupled3 at commit 2a73c8d); fault wrong_tap
+       fails LVS.
+   * - C4
+     - The core row's cost was not stated, against a sign-off already over
+       its two-core budget.
+     - moderate
+     - One run of the core bench at tt, 23 conversions of 100 ns.
+     - The core bench took 48,211 transient iterations and 6.0 CPU-minutes
+       (run core2); see cpu.budget in the open items for the whole.
+   * - C5
+     - A LEF that no configuration names is never checked, and the core's
+       LU.b and spacing counts would gate nothing.
+     - moderate
+     - The core's configuration names its LEF, and its rules bench reads the
+       core's GDS with rows of its own.
+     - Rows core_latchup_ties and core_wide_spacing, and the lef check, in
+       ``signoff run signoff/core.toml``.
+
+The converter's own thresholds on the extracted core, each from a 0.5 mV
+staircase at 10 MS/s, lie within 0.84 mV of the threshold rig's without
+mismatch at tt, ss_cold and ff_hot. The largest gap is t7 at ff_hot, where the
+converter gives -0.19 mV and the rig -1.03 mV (``make staircase`` at commit
+2a73c8d, runs staircase and staircase_rig; Corners and crossings, Thresholds of
+the whole converter).
+
+We spread the phase busses to a 1.6 um pitch after the first extraction. At
+0.8 um, in the slice's order, the busses added 27 fF between ph_a and ph_b to
+the 31 fF inside the seven slices, and those two switch 0.7 ns apart at the end
+of auto-zero. ph_a and ph_b are no longer neighbours, and the busses add 4 fF
+between them.

@@ -245,3 +245,9 @@ Timestep too small at reltol 3e-4
   vrefp, which voided the threshold row. The searches are back at 2e-4, where
   no search has stopped in the CI runs so far.
 
+
+Metal4 area at the core's vbn drops
+  The first drawn core failed the kit's M4.d (Metal4 area at least 0.144 um2) at
+  seven places. vbn leaves each slice at the end of its tail-gate track through
+  a via stack to Metal5, and the stack's Metal4 was only the 0.29 um square of
+  its vias. A 0.4 um Metal4 pad now sits under each.

@@ -21,6 +21,18 @@ SOURCES = {
     "phase_drive": "routed controller",
     "latchup_ties": "drawn slice",
     "wide_spacing": "drawn slice",
+    "ramp_tt": "extracted core",
+    "monotonic_tt": "extracted core",
+    "ramp": "extracted core",
+    "monotonic": "extracted core",
+    "power": "extracted core",
+    "centres_mismatch": "extracted core",
+    "startup": "extracted core",
+    "settled_input": "extracted core",
+    "core_codes": "extracted core",
+    "core_flips": "extracted core",
+    "core_latchup_ties": "drawn core",
+    "core_wide_spacing": "drawn core",
 }
 DEFAULT_SOURCE = "extracted slices"
 
