@@ -160,8 +160,9 @@ otherwise.
      - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
        (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
      - serious
-     - vcm is 0.701 V at tt and tracks Vth at the other corners (0.770 V at
-       ss_cold, 0.595 V at ff_hot, same run).
+     - vcm is 0.734 V at tt and tracks Vth at the other corners (0.803 V at
+       ss_cold, 0.627 V at ff_hot, run headroom_sch of the corners document at
+       commit 2a73c8d).
      - The headroom bench prints the tail's and the pair's Vds minus Vdsat:
        236, 243 and 203 mV for the tail and 326, 233 and 414 mV for the pair at
        tt, ss_cold and ff_hot (run headroom_sch of the corners document at
@@ -312,10 +313,11 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
      - serious
      - ``make crossings`` reruns every figure of the corners document, which
        now names its runs at commit 20fda96.
-     - Corners and crossings: without mismatch the worst threshold over the
-       five crossings is 1.03 mV (ff_lv_hot and ss_lv_hot); with four seeds
-       at the hot crossings it is 2.16 mV at ss_lv_hot and 1.97 mV at
-       ff_lv_hot (run thr_hot_mc); the far-end run is in R4.
+     - In Corners and crossings, without mismatch the worst threshold over
+       the five crossings is 1.22 mV (ff_lv_hot and ss_lv_hot, run thr at
+       commit 2a73c8d). With four seeds at the hot crossings it is 2.53 mV at
+       both (seed 2, run thr_hot_mc at the same commit). The far-end run is
+       in R4.
    * - E3
      - The kept phase stage drove the seven slices from single-strength gates:
        ph_o's edge was 3.93 ns and ph_g's 2.72 ns at the slow corner, over
