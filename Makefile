@@ -47,7 +47,7 @@ kickback: all
 
 # The converter's own seven thresholds on the drawn core, each from a 0.5 mV staircase,
 # beside the threshold rig's without mismatch, for the corners document. Kept out of CI,
-# since its 21 staircases take about 2 CPU-hours.
+# since its 21 staircases take about an hour of ngspice's CPU time.
 .PHONY: staircase
 staircase: all
 	signoff sim signoff/core.toml staircase --corner tt,ss_cold,ff_hot --at number=1,2,3,4,5,6,7 -j 3 --out build/runs/staircase

@@ -57,10 +57,10 @@ First review
      - The thresholds_fast bench precedes each decision with a conversion at the
        far end of the window. At 10 MS/s and ss_cold the thresholds_normal bench
        does the same, and no threshold moves by more than one search step
-       (0.19 mV) from the threshold bench's, with a worst of 0.84 mV with and
+       (0.19 mV) from the threshold bench's, with a worst of 1.22 mV with and
        without the far-end conversion, without mismatch and at seeds 1 and 2
        (runs far_nom and far_mc against thr and thr_sscold_mc at commit
-       20fda96, Corners and crossings, Far-end memory at 10 MS/s). The row
+       2a73c8d, Corners and crossings, Far-end memory at 10 MS/s). The row
        threshold_normal runs the same bench at every corner.
    * - R5
      - A mode change during a conversion, or the first conversion after reset,
@@ -164,9 +164,9 @@ otherwise.
        ss_cold, 0.627 V at ff_hot, run headroom_sch of the corners document at
        commit 2a73c8d).
      - The headroom bench prints the tail's and the pair's Vds minus Vdsat:
-       236, 243 and 203 mV for the tail and 326, 233 and 414 mV for the pair at
+       264, 271 and 229 mV for the tail and 293, 199 and 384 mV for the pair at
        tt, ss_cold and ff_hot (run headroom_sch of the corners document at
-       commit 98d165f, with --schematic, since the bench probes devices by
+       commit 2a73c8d, with --schematic, since the bench probes devices by
        their schematic names). The crossings are in the corners document.
    * - D3
      - With az_en low the converter showed a gate step of -4.3 to -4.8 mV
@@ -312,7 +312,8 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
        tail current.
      - serious
      - ``make crossings`` reruns every figure of the corners document, which
-       now names its runs at commit 20fda96.
+       names its runs. It was rerun at commit 20fda96 and again at 2a73c8d,
+       after the core was drawn.
      - In Corners and crossings, without mismatch the worst threshold over
        the five crossings is 1.22 mV (ff_lv_hot and ss_lv_hot, run thr at
        commit 2a73c8d). With four seeds at the hot crossings it is 2.53 mV at
