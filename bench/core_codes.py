@@ -2,12 +2,12 @@
 """Codes of the converter at its code centres and a little either side of each threshold."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from ramp_codes import BenchError, read_conversions, read_waves, step_size, thresholds
+from ramp_codes import (BenchError, add_converter_arguments, check_converter_arguments,
+                        read_conversions, read_waves, step_size, thresholds)
 
 
 def centre_of(value, window, bits):
@@ -122,25 +122,12 @@ def threshold_number(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", help="ngspice wrdata of v(vin), v(code2..0) and v(valid)")
-    parser.add_argument("--vdd", type=float, required=True, help="supply, V")
-    parser.add_argument("--lead", type=float, required=True,
-                        help="decision instant before the valid rising edge, s")
+    add_converter_arguments(parser)
     parser.add_argument("--near", type=float, help="distance from each threshold, V")
     parser.add_argument("--staircase", type=threshold_number, metavar="NUMBER",
                         help="find threshold NUMBER (1 is the lowest) from a rising staircase")
-    parser.add_argument("--window", type=float, nargs=2, default=(0.568, 0.632),
-                        metavar=("BOTTOM", "TOP"), help="ladder ends, V")
-    parser.add_argument("--bits", type=int, default=3)
     options = parser.parse_args(argv)
-    if not options.vdd > 0:
-        parser.error("--vdd must be positive")
-    if not options.window[1] > options.window[0]:
-        parser.error("--window top must be above bottom")
-    if not 1 <= options.bits <= 16:
-        parser.error("--bits must be 1 to 16")
-    if not math.isfinite(options.lead):
-        parser.error("--lead must be finite")
+    check_converter_arguments(parser, options)
     if options.staircase is not None and not 1 <= options.staircase < 2**options.bits:
         parser.error(f"--staircase must be 1 to {2**options.bits - 1}")
     if options.staircase is not None and options.near is not None:

@@ -238,19 +238,17 @@ def measure(path, vdd, lead, window, bits, held=False):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="Missing codes and reversals of a converter ramp written by ngspice wrdata.")
-    parser.add_argument("file")
+def add_converter_arguments(parser):
+    parser.add_argument("file", help="ngspice wrdata of v(vin), v(code2..0) and v(valid)")
     parser.add_argument("--vdd", type=float, required=True, help="supply, V")
     parser.add_argument("--lead", type=float, required=True,
                         help="decision instant before the valid rising edge, s")
     parser.add_argument("--window", type=float, nargs=2, default=(0.568, 0.632),
                         metavar=("BOTTOM", "TOP"), help="ladder ends, V")
     parser.add_argument("--bits", type=int, default=3)
-    parser.add_argument("--held", action="store_true",
-                        help="inputs held for each conversion, not a ramp: count wrong codes only")
-    options = parser.parse_args(argv)
+
+
+def check_converter_arguments(parser, options):
     if not options.vdd > 0:
         parser.error("--vdd must be positive")
     if not options.window[1] > options.window[0]:
@@ -259,6 +257,16 @@ def main(argv=None):
         parser.error("--bits must be 1 to 16")
     if not math.isfinite(options.lead):
         parser.error("--lead must be finite")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Missing codes and reversals of a converter ramp written by ngspice wrdata.")
+    add_converter_arguments(parser)
+    parser.add_argument("--held", action="store_true",
+                        help="inputs held for each conversion, not a ramp: count wrong codes only")
+    options = parser.parse_args(argv)
+    check_converter_arguments(parser, options)
 
     try:
         report = measure(options.file, options.vdd, options.lead,
