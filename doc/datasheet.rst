@@ -215,15 +215,16 @@ again, which the ``settled_input`` row checks.
      - 120 mV
      - 80 mV
    * - ss_cold
-     - 160 mV
+     - 120 mV
      - 40 mV
    * - ff_hot
      - 160 mV
      - 80 mV
 
 The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
-falls, landing half an LSB above or below each tap, on the extracted slices
-(run az_slew).
+falls, landing half an LSB above or below each tap, on the threshold rig's
+extracted slices with the core's wiring estimates (run az_slew at commit
+2a73c8d).
 
 Input kickback
 --------------
@@ -237,12 +238,12 @@ phase edge and recovers with the time constant of the source resistance and
 the capacitance at the pin. The kick is largest with ``vin`` at a rail, where
 every plate swings by 0.5 to 0.7 V.
 
-The kickback bench (``bench/kickback.sp``) runs the whole converter with the
-extracted slices from a held source ``vs`` behind a source resistance, with an
-optional filter capacitor from ``vin`` to vss at the pin. It measures
-conversions 3 and 4 after reset (255 to 455 ns into the run, with reset
-released at 10 ns), where the two conversions'
-charges agree within 0.6 fC, and reports these figures:
+The kickback bench (``bench/kickback.sp``) runs the whole converter on the
+drawn core, extracted whole with its slices, ladder, bias and busses, from a
+held source ``vs`` behind a source resistance, with an optional filter
+capacitor from ``vin`` to vss at the pin. It measures conversions 3 and 4 after
+reset (255 to 455 ns into the run, with reset released at 10 ns), where the two
+conversions' charges agree within 0.5 fC, and reports these figures:
 
 .. list-table::
    :header-rows: 1
@@ -274,81 +275,81 @@ With 1 kOhm alone and with a 5 pF filter capacitor added:
      - Average current
    * - tt
      - 0 V
-     - 239.2 mV
-     - 36.3 mV
-     - -0.516 pC
-     - -5.16 uA
+     - 235.7 mV
+     - 36.4 mV
+     - -0.524 pC
+     - -5.24 uA
    * - tt
      - 0.600 V
-     - 23.8 mV
-     - 2.3 mV
+     - 26.5 mV
+     - 2.5 mV
      - 0.001 pC
      - 0.01 uA
    * - tt
      - 1.2 V
-     - 220.4 mV
-     - 36.0 mV
-     - 0.545 pC
-     - 5.45 uA
+     - 217.6 mV
+     - 36.6 mV
+     - 0.556 pC
+     - 5.56 uA
    * - ss_cold
      - 0 V
-     - 215.5 mV
-     - 36.3 mV
-     - -0.541 pC
-     - -5.41 uA
+     - 212.9 mV
+     - 36.5 mV
+     - -0.550 pC
+     - -5.50 uA
    * - ss_cold
      - 0.600 V
-     - 17.4 mV
+     - 18.2 mV
      - 2.4 mV
      - 0.001 pC
      - 0.01 uA
    * - ss_cold
      - 1.08 V
-     - 163.3 mV
-     - 29.1 mV
-     - 0.446 pC
-     - 4.46 uA
+     - 162.4 mV
+     - 30.0 mV
+     - 0.457 pC
+     - 4.57 uA
    * - ff_hot
      - 0 V
-     - 245.4 mV
-     - 36.2 mV
-     - -0.536 pC
-     - -5.36 uA
+     - 241.8 mV
+     - 36.3 mV
+     - -0.543 pC
+     - -5.43 uA
    * - ff_hot
      - 0.600 V
-     - 38.3 mV
-     - 1.9 mV
+     - 41.0 mV
+     - 2.1 mV
      - 0.000 pC
      - 0.00 uA
    * - ff_hot
      - 1.32 V
-     - 290.0 mV
-     - 43.4 mV
-     - 0.643 pC
-     - 6.43 uA
+     - 284.8 mV
+     - 43.9 mV
+     - 0.656 pC
+     - 6.56 uA
 
 The charge and current are those of the 1 kOhm runs. The capacitor does not
-change them much (the 5 pF runs agree within 0.013 pC, or 2 %). A negative charge means
+change them much (the 5 pF runs agree within 0.013 pC, or 2.5 %). A negative charge means
 that the converter pushes charge back into the source. At 0 V, for example,
 ``vin`` is pulled up towards the taps. The average current flows through the
-source resistance, so ``vin`` settles 4.5 to 6.4 mV away from the source
+source resistance, so ``vin`` settles 4.6 to 6.6 mV away from the source
 towards the window at the rails with 1 kOhm. Inside the window the slices
 above and below ``vin`` nearly cancel. At 0.600 V, the middle tap, the charge
 is at most 3 fC and ``vin`` sits within 0.03 mV of the source. At 0.578 and
-0.622 V, 2 mV inside the outer thresholds, the charge is -0.014 and up to
+0.622 V, 2 mV inside the outer thresholds, the charge is -0.015 and up to
 0.020 pC, and ``vin`` sits at most 0.20 mV from the source (5 pF runs of the
 code check below).
 
 We recommend the 1 kOhm source with 5 pF at the pin. The capacitor takes the
 kick charge, so the kick falls to 2.5 mV or less in the window (a third of an
-LSB) and to 43.4 mV or less at the rails. That is about 6 times less than with
-1 kOhm alone at the rails and 7 to 20 times less in the window. Its time
+LSB) and to 43.9 mV or less at the rails. That is 5 to 7 times less than with
+1 kOhm alone at the rails and 8 to 20 times less in the window. Its time
 constant with the source is about 5 ns, short against the 25 ns or more
 between the edges that kick ``vin`` and the instants that sample it. In the
 window the residual is at most 0.04 mV with the capacitor. At the rails it
 reaches 2.1 mV. That does not matter there, but it is why we stop at 5 pF,
 since the recovery slows in proportion to the capacitor. With 2 pF at tt, the
-kick was 4.7 mV at 0.600 V and 74.1 mV at 0 V.
+kick is 5.0 mV at 0.600 V and 74.0 mV at 0 V.
 
 With the recommended source, every valid code was right 2 mV from a threshold
 at every corner, four conversions each:
@@ -376,14 +377,14 @@ at every corner, four conversions each:
      - 3 3 3 3
      - 3 3 3 3
      - 3 3 3 3
-     - 2.4 mV
+     - 2.5 mV
    * - 0.602 V
      - 0.600 V
      - 4
      - 4 4 4 4
      - 4 4 4 4
      - 4 4 4 4
-     - 2.4 mV
+     - 2.5 mV
    * - 0.622 V
      - 0.624 V
      - 6
@@ -396,8 +397,8 @@ With 1 kOhm alone and with the capacitor, every valid code was 0 at 0 V and 7
 at vdd. At 0.600 V, which lies on the fourth threshold, the codes are not
 judged (every one was 4).
 
-The figures come from ``make kickback`` at commit daa01f0, on the buffered
-phase stage, which runs
+The figures come from ``make kickback`` at commit 2a73c8d, on the drawn core,
+which runs
 
 ::
 
@@ -409,7 +410,7 @@ phase stage, which runs
 
 The 2 pF figures come from ``signoff sim signoff/azflash.toml kickback
 --corner tt --at level=0,0.6 --at cfilter=2p -j 2 --out build/runs/kick_2p``
-at commit ee02918.
+at commit 2a73c8d.
 
 Performance
 -----------
@@ -446,8 +447,8 @@ Threshold error
 The plot shows each threshold minus its ideal value at the threshold row's
 eight seeds and three corners. The worst of each corner (in the table above)
 comes from seed 8, at t6. Most thresholds sit slightly low: without mismatch
-they are 0.47 to 0.84 mV below their ideal values at tt, 0.09 to 0.47 mV below
-at ss_cold and 0.66 to 0.84 mV below at ff_hot (run nomm). At 20 MS/s and ss_cold (the stretch row
+they are 0.47 to 0.84 mV below their ideal values at tt, 0.09 to 0.66 mV below
+at ss_cold and 0.66 to 1.03 mV below at ff_hot (run staircase_rig). At 20 MS/s and ss_cold (the stretch row
 threshold_20ms) the worst comes from seed 5.
 
 Over the 56 thresholds of each corner the errors have these means and standard
@@ -551,25 +552,28 @@ seeds (1 to 8) and corners, with a window eight times as wide and the same
      - Mean of the 56 errors
      - Spread (one sigma)
    * - tt
-     - 6.84 mV (t4, seed 4)
-     - -1.82 mV
-     - 1.86 mV
+     - 4.59 mV (t4, seed 7)
+     - -1.23 mV
+     - 1.88 mV
    * - ss_cold
-     - 7.22 mV (t4, seed 4)
-     - -1.82 mV
-     - 1.86 mV
+     - 4.97 mV (t4, seed 7)
+     - -1.20 mV
+     - 1.92 mV
    * - ff_hot
-     - 7.41 mV (t4, seed 4)
-     - -2.33 mV
-     - 1.99 mV
+     - 4.78 mV (t3, seed 7)
+     - -1.77 mV
+     - 1.98 mV
 
 .. image:: raw_threshold_error.png
    :alt: raw threshold minus ideal of each slice at each corner, eight seeds
 
-These figures come from the run raw (see Runs), at the commit of the CI run.
-The plot was made by ``tools/threshold_plot.py build/signoff/raw --bench raw
---corners tt,ss_cold,ff_hot --png doc/raw_threshold_error.png`` from the same
-runs, which also prints the means and spreads.
+These figures come from the run raw (see Runs) at commit 2a73c8d, on the
+threshold rig's extracted slices with the core's wiring estimates. The worst
+of the three corners is at ss_cold, and each corner's worst comes from seed 7.
+``tools/threshold_plot.py build/signoff/raw --bench raw --corners
+tt,ss_cold,ff_hot`` prints the means and spreads. The plot was drawn by the
+same command with ``--png doc/raw_threshold_error.png`` from the run at commit
+ee02918 and has not been redrawn from the rerun.
 
 Transfer
 ~~~~~~~~
@@ -580,7 +584,7 @@ mismatch (ramp row, CI run). Every code appears, in order, and every threshold l
 between the last input that gave the lower code and the first that gave the
 higher one. Each of the seven sits just below that first input, as the
 thresholds of the threshold bench without mismatch (0.47 to 0.84 mV below their
-ideal values at tt) predict.
+ideal values at tt, both at commit ee02918 and in run staircase_rig) predict.
 
 .. image:: transfer.png
    :alt: code against vin at the decision, with the ideal transfer
@@ -697,13 +701,16 @@ Runs
        run folders (``make datasheet``).
    * - raw
      - ``signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot
-       --samples 8 -j 7 --out build/signoff/raw`` at commit ee02918, the
-       command of ``make raw`` with seven runs at a time.
+       --samples 8 -j 3 --out build/signoff/raw`` at commit 2a73c8d, the
+       command of ``make raw`` with three runs at a time.
    * - az_slew
-     - ``signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot``
-       at commit ee02918.
-   * - nomm
+     - ``signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot
+       -j 3 --out build/runs/az_slew`` at commit 2a73c8d.
+   * - staircase_rig
      - ``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
-       --samples 0`` at commit ee02918, the thresholds without mismatch.
+       --samples 0 -j 3 --out build/runs/staircase_rig`` at commit 2a73c8d,
+       part of ``make staircase``, the thresholds without mismatch on the
+       threshold rig with the core's wiring estimates.
    * - kickback
-     - ``make kickback`` at commit daa01f0, whose circuit is that of ee02918.
+     - ``make kickback`` at commit 2a73c8d (runs kickback and kickback_codes),
+       and the 2 pF run kick_2p at the same commit, on the drawn core.

@@ -181,10 +181,10 @@ otherwise.
        conversion after reset. The threshold bench with ``--at azen=0`` does
        not serve, since it decides in the conversion that reset releases,
        which is always auto-zeroed: without mismatch at tt it gave -0.66 to
-       -1.03 mV, the auto-zeroed thresholds. The raw worst error is 6.84,
-       7.22 and 7.41 mV at tt, ss_cold and ff_hot (``make raw``'s command at
-       commit ee02918, seven runs at a time), and the datasheet gives it for
-       every threshold.
+       -1.03 mV, the auto-zeroed thresholds. The raw worst error is 4.59,
+       4.97 and 4.78 mV at tt, ss_cold and ff_hot (``make raw``'s command at
+       commit 2a73c8d, three runs at a time, run raw), and the datasheet gives
+       it for every threshold.
    * - D4
      - A step from 1.2 V to 0.597 V as ph_g fell gave code 7 in place of 3 at
        tt and ff_hot. The input plate still follows vin until ph_o falls, so a
@@ -199,9 +199,12 @@ otherwise.
        After the slice's tail and latch changes the same bench keeps 120 and
        80 mV at tt, 80 and 80 mV at ss_cold and 160 and 80 mV at ff_hot (at
        commit a0ded6a). With the buffered phase stage (E3) it keeps 120 and
-       80 mV at tt, 160 and 40 mV at ss_cold and 160 and 80 mV at ff_hot
-       (same command at commit ee02918, run az_slew), so the datasheet now
-       states 40 mV as the input slew condition.
+       80 mV at tt, 160 and 40 mV at ss_cold and 160 and 80 mV at ff_hot (at
+       commit ee02918), so the datasheet states 40 mV as the input slew
+       condition. With the core's wiring estimates in the rig it keeps 120 and
+       80 mV at tt, 120 and 40 mV at ss_cold and 160 and 80 mV at ff_hot
+       (same command at commit 2a73c8d, run az_slew), and the condition
+       stays at 40 mV.
      - Row ``settled_input`` (step bench): conversions at 0 V and at vdd, then
        at the centres of codes 3 and 4 with a settled input, give no wrong
        code.
@@ -328,10 +331,14 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
        The SDC loads come from the phase_load bench.
      - Row phase_drive (slew and capacitance violations of the routed
        controller at both corners): 0. The slowest edge at a slice is now
-       0.35, 0.44 and 0.28 ns at tt, ss_cold and ff_hot (D1). Reset asserted
-       in every slot gives no glitch, and byp leads the delayed ph_b by 0.52,
-       0.74 and 0.46 ns (``signoff sim signoff/azflash.toml reset_assert
-       --corner tt,ss_cold,ff_hot`` at commit 20fda96, run reset2).
+       0.35, 0.44 and 0.28 ns at tt, ss_cold and ff_hot (D1). On the drawn
+       core, reset asserted in every slot gives no glitch at tt and ss_cold.
+       At ff_hot the bench counts one, on ph_g as it rises to its reset level
+       after the reset in slot 1, where it sags by 3 mV to 0.1 mV under the
+       bench's mark of 90 % of vdd before going on to vdd. byp leads the
+       delayed ph_b by 0.53, 0.77 and 0.47 ns (``signoff sim
+       signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot`` at
+       commit 2a73c8d, run reset3).
    * - E4
      - The LU.b count took any contacted p+ as a substrate tie, so a floating
        tie passed.
@@ -374,9 +381,10 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
      - The kickback bench (no row, ``make kickback``) gives the kick and the
        charge per conversion at 0 V, in the window and at vdd, with 1 kOhm
        alone and with 5 pF at the pin.
-     - azflash datasheet, Input kickback: with 1 kOhm the kick reaches 290 mV
-       at a rail and 38 mV in the window; 5 pF at the pin brings it to 43 mV
-       and 2.5 mV, with every code right 2 mV from a threshold.
+     - azflash datasheet, Input kickback: with 1 kOhm the kick reaches 285 mV
+       at a rail and 41 mV in the window; 5 pF at the pin brings it to 44 mV
+       and 2.5 mV, with every code right 2 mV from a threshold (``make
+       kickback`` at commit 2a73c8d, on the drawn core).
    * - E8
      - The README sent the reader to the datasheet for its results, and
        figures in this table (R1) and in the corners document were stale.

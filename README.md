@@ -98,10 +98,10 @@ Other figures:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| reset asserted 10 ns into every slot at both rates, with and without the bypass (21 resets): phase glitches beyond 10 % of vdd, and the largest move of a phase that stays put | none; 49 mV (tt), 39 mV (ss_cold), 68 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot` at commit 20fda96 (run reset2) |
-| byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.52 ns and 23 mV (tt), 0.74 ns and 18 mV (ss_cold), 0.46 ns and 34 mV (ff_hot) | same run |
-| thresholds without mismatch, t1 to t7 | -0.47 to -0.84 mV (tt), -0.09 to -0.47 mV (ss_cold), -0.66 to -0.84 mV (ff_hot) | extracted, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` at commit ee02918 |
-| input kickback through 1 kOhm, and with 5 pF at the pin | up to 290 mV at a rail and 38 mV in the window; 43 mV and 2.5 mV with 5 pF | extracted, `make kickback` at commit daa01f0 |
+| reset asserted 10 ns into every slot at both rates, with and without the bypass (21 resets): phase glitches beyond 10 % of vdd, and the largest move of a phase that stays put | none at tt and ss_cold, one at ff_hot (ph_g, rising to its reset level after the reset in slot 1, sags by 3 mV to 0.1 mV under 90 % of vdd); 84 mV (tt), 68 mV (ss_cold), 116 mV (ff_hot), each on byp | extracted core, `signoff sim signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot` at commit 2a73c8d (run reset3) |
+| byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.53 ns and 33 mV (tt), 0.77 ns and 26 mV (ss_cold), 0.47 ns and 50 mV (ff_hot) | same run |
+| thresholds without mismatch, t1 to t7 | -0.47 to -0.84 mV (tt), -0.09 to -0.66 mV (ss_cold), -0.66 to -1.03 mV (ff_hot) | extracted slices with the core's wiring estimates, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` at commit 2a73c8d (run staircase_rig, part of `make staircase`) |
+| input kickback through 1 kOhm, and with 5 pF at the pin | up to 285 mV at a rail and 41 mV in the window; 44 mV and 2.5 mV with 5 pF | extracted core, `make kickback` at commit 2a73c8d (runs kickback and kickback_codes) |
 | vcm when reset is released 2 us after power-up | 0.700 V | extracted, startup run of the same CI run |
 | controller | 85 cells, 10 flip-flops, 1 latch, 736 MOSFETs; of these, the 50 cells that drive the phases (5 flip-flops, 1 latch, 412 MOSFETs) run in the threshold benches | `make ctrl-count` |
 
