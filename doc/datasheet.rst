@@ -581,9 +581,8 @@ These figures come from the run raw (see Runs) at commit 2a73c8d, on the
 threshold rig's extracted slices with the core's wiring estimates. The worst
 of the three corners is at ss_cold, and each corner's worst comes from seed 7.
 ``tools/threshold_plot.py build/signoff/raw --bench raw --corners
-tt,ss_cold,ff_hot`` prints the means and spreads. The plot was drawn by the
-same command with ``--png doc/raw_threshold_error.png`` from the run at commit
-ee02918 and has not been redrawn from the rerun.
+tt,ss_cold,ff_hot`` prints the means and spreads. The same command with
+``--png doc/raw_threshold_error.png`` draws the plot.
 
 Transfer
 ~~~~~~~~

@@ -151,11 +151,12 @@ otherwise.
        (see the note below the table and E6).
      - Threshold, drift, supply, threshold_20ms and threshold_normal rows,
        and the slice row, all on the controller's phases. With the buffered
-       phase stage (E3) and without mismatch the gaps at a slice are 0.72 and
-       0.71 ns at tt, 1.03 and 1.03 ns at ss_cold and 0.60 and 0.58 ns at
-       ff_hot, and the slowest edge (ph_b rising) 0.35, 0.44 and 0.28 ns
-       (``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
-       --samples 0`` at commit ee02918, run nomm).
+       phase stage (E3), the core's wiring estimates and without mismatch the
+       gaps at a slice are 0.72 and 0.71 ns at tt, 1.03 and 1.02 ns at ss_cold
+       and 0.60 and 0.58 ns at ff_hot, and the slowest edge (ph_b rising)
+       0.34, 0.44 and 0.28 ns (``signoff sim signoff/azflash.toml thresholds
+       --corner tt,ss_cold,ff_hot --samples 0`` at commit 2a73c8d, run
+       staircase_rig).
    * - D2
      - The replica gave the gates 0.53 V (tt), 0.61 V (ss_cold) and 0.42 V
        (ff_hot) during auto-zero, below the input, which left the tail 0.22 V.
@@ -334,11 +335,13 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
        The SDC loads come from the phase_load bench.
      - Row phase_drive (slew and capacitance violations of the routed
        controller at both corners): 0. The slowest edge at a slice is now
-       0.35, 0.44 and 0.28 ns at tt, ss_cold and ff_hot (D1). On the drawn
+       0.34, 0.44 and 0.28 ns at tt, ss_cold and ff_hot (D1). On the drawn
        core, reset asserted in every slot gives no glitch at tt and ss_cold.
        At ff_hot the bench counts one, on ph_g as it rises to its reset level
        after the reset in slot 1, where it sags by 3 mV to 0.1 mV under the
-       bench's mark of 90 % of vdd before going on to vdd. byp leads the
+       bench's mark of 90 % of vdd before going on to vdd. The sag comes as
+       ph_b falls, through the 39 fF between the two lines in the core's
+       extraction, 26 fF of which lie inside the seven slices. byp leads the
        delayed ph_b by 0.53, 0.77 and 0.47 ns (``signoff sim
        signoff/azflash.toml reset_assert --corner tt,ss_cold,ff_hot`` at
        commit 2a73c8d, run reset3).
