@@ -1,6 +1,10 @@
 * azflash power at 10 MS/s: supply and references, from a transient after reset
 .include ../spice/azflash.spice
 .include converter.inc
+* At the converter benches' reltol of 3e-4 this run stopped 15 ns in with 'Timestep
+* too small' on vrefp once the core was extracted whole. At 2e-4 it runs, and 1e-4
+* and trtol 7 gave the same power within 0.1 uW.
+.options reltol=2e-4
 vi vs 0 0.603
 
 .control

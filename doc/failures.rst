@@ -251,3 +251,11 @@ Metal4 area at the core's vbn drops
   seven places. vbn leaves each slice at the end of its tail-gate track through
   a via stack to Metal5, and the stack's Metal4 was only the 0.29 um square of
   its vias. A 0.4 um Metal4 pad now sits under each.
+
+Timestep too small in the power bench
+  Once the converter benches simulated the core extracted whole, the power bench
+  at tt stopped 15 ns into its run with 'Timestep too small' on vrefp, which
+  voided the power row in a CI run. vrefp carries about 1 fF behind the bench's
+  100 Ohm, a node far faster than any other, and the converter benches run at
+  reltol 3e-4. The power bench now runs at 2e-4. At 1e-4, and with the default
+  trtol, it gave the same power within 0.1 uW.
