@@ -443,10 +443,11 @@ spacing rules on its layout (``signoff/core.toml``):
 .. include:: core_rows.rst
 
 The tables are written by ``make datasheet`` from the sign-off values of the
-clean-clone CI run named under Runs. The rows threshold_20ms and dnl are stretch rows,
-which gate nothing, and both are met. The transistor rows run on the
-extracted slices or core even where signoff labels them "met on the schematic",
-since only the ladder, the bias and the controller are schematics there.
+clean-clone CI run named under Runs. The rows threshold_20ms and dnl are stretch
+rows, which gate nothing. threshold_20ms is met, and dnl is missed at ff_hot
+(see Model below). The transistor rows run on the extracted slices or core even
+where signoff labels them "met on the schematic", since only the ladder, the
+bias and the controller are schematics there.
 
 Threshold error
 ~~~~~~~~~~~~~~~
@@ -456,10 +457,12 @@ Threshold error
 
 The plot shows each threshold minus its ideal value at the threshold row's
 eight seeds and three corners. The worst of each corner (in the table above)
-comes from seed 8, at t6. Most thresholds sit slightly low: without mismatch
-they are 0.47 to 0.84 mV below their ideal values at tt, 0.09 to 0.66 mV below
-at ss_cold and 0.66 to 1.03 mV below at ff_hot (run staircase_rig). At 20 MS/s and ss_cold (the stretch row
-threshold_20ms) the worst comes from seed 5.
+comes from seeds 2 and 6 alike at tt, from seeds 3, 4 and 6 alike at ss_cold,
+and from seed 2 (t5) at ff_hot. Most thresholds sit slightly low: without
+mismatch they are 0.47 to 0.84 mV below their ideal values at tt, 0.09 to
+0.66 mV below at ss_cold and 0.66 to 1.03 mV below at ff_hot (run
+staircase_rig). At 20 MS/s and ss_cold (the stretch row threshold_20ms) the
+worst comes from seed 5.
 
 Over the 56 thresholds of each corner the errors have these means and standard
 deviations, and the 4 mV limit lies this many standard deviations from the
@@ -473,17 +476,17 @@ mean, on the side nearer to it:
      - Standard deviation
      - Limit from the mean
    * - tt
-     - -0.48 mV
-     - 0.49 mV
-     - 7.2 standard deviations
-   * - ss_cold
-     - -0.11 mV
-     - 0.49 mV
-     - 8.0 standard deviations
-   * - ff_hot
-     - -0.75 mV
-     - 0.57 mV
+     - -0.64 mV
+     - 0.59 mV
      - 5.7 standard deviations
+   * - ss_cold
+     - -0.32 mV
+     - 0.60 mV
+     - 6.2 standard deviations
+   * - ff_hot
+     - -0.83 mV
+     - 0.62 mV
+     - 5.1 standard deviations
 
 The threshold bench's runs of the CI run give these figures
 (``tools/threshold_plot.py`` with ``--limit 4``, which ``make datasheet``
@@ -498,17 +501,17 @@ front of the latch:
      - ss_cold
      - ff_hot
    * - ph_o falling to ph_a falling, in the converter
-     - 0.73 ns
+     - 0.72 ns
      - 1.04 ns
-     - 0.61 ns
+     - 0.60 ns
    * - ph_a falling to ph_b rising
      - 0.71 ns
-     - 1.04 ns
+     - 1.03 ns
      - 0.58 ns
    * - gain from vin to the latch input, 2 alpha A beta (model bench, slice 1, seed 1)
-     - 5.48
-     - 6.70
-     - 4.14
+     - 5.40
+     - 6.60
+     - 4.10
 
 The gaps come from the ramp runs, the gain from the model bench's runs.
 
@@ -519,10 +522,11 @@ The threshold row reads the conversion that reset releases, which is never
 flagged valid and has no equaliser phase or earlier decision before it. The
 row threshold_normal reads the second conversion at 10 MS/s instead, after a
 first one at the far end of the window (t1 to t4 at 0.632 V, t5 to t7 at
-0.568 V), at seeds 1 and 2. Its worst is 1.22, 0.84 and 1.78 mV at tt, ss_cold
-and ff_hot. Beside the threshold row's runs at the same seeds, every
-threshold at tt and ff_hot is the same, and two at ss_cold (t6 at seed 1, t1
-at seed 2) lie one search step, 0.19 mV, lower.
+0.568 V), at seeds 1 and 2. Its worst is 1.78, 1.22 and 2.16 mV at tt, ss_cold
+and ff_hot, the same as the threshold row's at these seeds. Beside the
+threshold row's runs at the same seeds, every threshold at tt is the same, two
+at ss_cold (t3 and t7 at seed 1) lie one search step, 0.19 mV, lower, and one
+at ff_hot (t2 at seed 2) lies one step higher.
 
 Model
 ~~~~~
@@ -532,17 +536,19 @@ error, the gain from vin to the latch input, the residue that auto-zero leaves
 there, and the latch offset, each measured on the threshold bench's own netlist
 at the same seed (the Model document gives the equations and the measurements).
 Its worst disagreement with the transistor thresholds of the same bench
-(model_agreement in the table above) is at tt seed 3. Its long ramp of 400,000 conversions with
-the measured noise gives the DNL and INL below at the worst run.
+(model_agreement in the table above) is at tt seed 4. Its long ramp of 400,000
+conversions with the measured noise gives the DNL and INL below at the worst
+run.
 
 .. image:: model_linearity.png
    :alt: DNL of codes 1 to 6 and INL at the seven thresholds, model, worst run
 
-The plot shows the worst of the model's eight runs, tt seed 4, with a DNL of
-0.20 LSB and an INL of 0.10 LSB. The row takes seeds 1 and 2 at each corner,
-and its worst comes from seed 2 at every corner. The latch offsets, up to 9 mV at the latch input or about 2 mV at vin
-after the gain, set most of it. At ff_hot the gain is lowest (4.1), which makes
-it the worst corner.
+The plot shows the worst of the model's eight runs, ff_hot seed 2, with a DNL
+of 0.26 LSB and an INL of 0.22 LSB. Its DNL misses the stretch row's limit of
+0.25 LSB. The row takes seeds 1 and 2 at each corner, and its worst comes from seed 2 at
+every corner. The latch offsets, up to 12 mV at the latch input or about 2 mV
+at vin after the gain, set most of it. At ff_hot the gain is lowest (4.1),
+which makes it the worst corner.
 
 Raw threshold error
 ~~~~~~~~~~~~~~~~~~~
@@ -593,7 +599,7 @@ mismatch (ramp row, CI run). Every code appears, in order, and every threshold l
 between the last input that gave the lower code and the first that gave the
 higher one. Each of the seven sits just below that first input, as the
 thresholds of the threshold bench without mismatch (0.47 to 0.84 mV below their
-ideal values at tt, both at commit ee02918 and in run staircase_rig) predict.
+ideal values at tt, run staircase_rig) predict.
 
 .. image:: transfer.png
    :alt: code against vin at the decision, with the ideal transfer
@@ -602,9 +608,9 @@ ideal values at tt, both at commit ee02918 and in run staircase_rig) predict.
 Power
 -----
 
-The converter takes 278.7 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
+The converter takes 281.8 uW at tt, 1.2 V and 10 MS/s (power row, CI run), well
 within the specification's 500 uW. Nearly all of it is drawn from vdd
-(232.2 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
+(234.7 uA). The references only feed the ladder, with 2.01 uA out of vrefp and
 2.04 uA into vrefn. The clock buffer of the bench and the logic that reads the
 outputs are on a supply of their own and are not counted.
 
@@ -625,21 +631,21 @@ switch drivers, and the controller driving the phase lines.
      - Power (uW)
      - Basis
    * - tails and bias
-     - 208.8
+     - 211.2
      - the static draw between edges; seven tails of 20.5 uA and the bias
        branches make up nearly all of it
    * - logic
-     - 18.3
+     - 18.1
      - estimate, eight edges a conversion at the energy of the three that move
        no phase
    * - latches, switch drivers and phase lines
-     - 51.5
+     - 52.5
      - supply less the static draw and the logic
    * - ladder
      - 0.1
      - vrefp and vrefn
    * - total
-     - 278.7
+     - 281.8
      - the ``power`` row
 
 The split comes from the same run of the power bench. The tail current is that
@@ -703,8 +709,8 @@ Runs
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` on a clean clone of commit ee02918 with an empty HOME, which
-       runs ``signoff run`` on both configurations. The performance tables,
+     - ``.ci/run`` on a clean clone of commit 9bc2c98, which runs ``signoff
+       run`` on the three configurations. The performance tables,
        the threshold, transfer and linearity plots and the figures of the
        power, model, phase, normal-conversion and flow sections come from its
        run folders (``make datasheet``).

@@ -27,11 +27,11 @@ First review
      - Phases end auto-zero in the order ph_g, ph_o, ph_a, ph_b. The controller
        builds the order from gate delays in kit cells.
      - ``ph_o_to_ph_a_ps`` and ``ph_a_to_ph_b_ps``, printed by the ramp bench on
-       transistors at every corner (730 and 712 ps at tt, 1037 and 1037 ps at
-       ss_cold, 609 and 585 ps at ff_hot in the clean-clone CI run of ee02918,
-       with the buffered phase stage of E3); the threshold and
-       supply benches drive vin through 1 kOhm and the taps from the ladder (2 to
-       8 kOhm).
+       transistors at every corner (722 and 711 ps at tt, 1036 and 1027 ps at
+       ss_cold, 597 and 576 ps at ff_hot on the extracted core in the
+       clean-clone CI run of 9bc2c98, with the buffered phase stage of E3); the
+       threshold and supply benches drive vin through 1 kOhm and the taps from
+       the ladder (2 to 8 kOhm).
    * - R2
      - The gain in front of the latch was taken as 6 with beta 0.8; a 4 um2
        StrongARM pair and a 100 fF Cs gave 4.7 to 5.3 at the fast corner, and the
@@ -267,12 +267,14 @@ thresholds --corner tt`` and ``--corner ss_cold`` against the clean-clone CI run
 of 5455fe0).
 
 For R2 of the first review, the gain in front of the latch printed by the noise
-bench at 125 C is 4.52 at tt, 4.76 at ss_cold and 4.24 at ff_hot on the
-extracted slice (clean-clone CI runs of a0ded6a and of ee02918 alike), against
-5.69, 5.90 and 5.43 on the schematic (``signoff sim signoff/azflash.toml noise
---corner tt,ss_cold,ff_hot --schematic`` at a0ded6a). The extracted gates and
-latch inputs carry about 21 and 40 fF of wiring, which lowers both capacitive
-dividers. The noise row holds with 0.24 mV rms at most on the extracted slice.
+bench at 125 C is 4.48 at tt, 4.71 at ss_cold and 4.21 at ff_hot on the
+extracted slice with the core's wiring estimates (clean-clone CI run of
+9bc2c98). Without those estimates it was 4.52, 4.76 and 4.24 (clean-clone CI
+runs of a0ded6a and of ee02918 alike), and on the schematic 5.69, 5.90 and 5.43
+(``signoff sim signoff/azflash.toml noise --corner tt,ss_cold,ff_hot
+--schematic`` at a0ded6a). The extracted gates and latch inputs carry about 21
+and 40 fF of wiring, which lowers both capacitive dividers. The noise row holds
+with 0.24 mV rms at most on the extracted slice.
 
 Review of the drawn converter
 -----------------------------
@@ -301,11 +303,11 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
        at 0.632 V, t5 to t7 at 0.568 V), on the threshold rig at tt, ss_cold
        and ff_hot. signoff takes two seeds at least for a row with mismatch,
        so it runs seeds 1 and 2.
-     - Row threshold_normal: 1.22, 0.84 and 1.78 mV at tt, ss_cold and ff_hot
-       in the clean-clone CI run of ee02918. Beside the threshold row's runs of
+     - Row threshold_normal: 1.78, 1.22 and 2.16 mV at tt, ss_cold and ff_hot
+       in the clean-clone CI run of 9bc2c98. Beside the threshold row's runs of
        the same seeds in the same run (one rig netlist, so the same draws),
-       every threshold at tt and ff_hot is the same and two at ss_cold differ
-       by one search step, 0.19 mV (``tools/threshold_plot.py
+       every threshold at tt is the same, and two at ss_cold and one at ff_hot
+       differ by one search step, 0.19 mV (``tools/threshold_plot.py
        build/signoff/azflash --bench thresholds_normal --beside
        thresholds``, which ``make datasheet`` runs). Without mismatch every
        threshold of the two benches agrees within one step at the three
@@ -362,13 +364,13 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
      - minor
      - Each line also carries six slices' charge per volt (phase_load bench,
        largest of the three corners), and the bench prints its gaps and edges.
-     - Slice row. In the clean-clone CI run of ee02918 the slice bench's gaps
-       and slowest edge over its eight seeds are 0.72 to 0.75, 0.73 to 0.74
-       and 0.32 to 0.34 ns at tt, 1.09 to 1.14, 1.09 to 1.12 and 0.47 to
-       0.49 ns at ss_cold, and 0.60 to 0.62, 0.58 to 0.60 and 0.24 to
-       0.25 ns at ff_hot, against 0.72 to 0.74, 0.71 to 0.72 and 0.34 to
-       0.35 ns, 1.03 to 1.07, 1.02 to 1.04 and 0.43 to 0.45 ns, and 0.60 to
-       0.61, 0.57 to 0.59 and 0.27 to 0.29 ns on the threshold rig.
+     - Slice row. In the clean-clone CI run of 9bc2c98 the slice bench's gaps
+       and slowest edge over its eight seeds are 0.71 to 0.74, 0.72 to 0.74
+       and 0.33 ns at tt, 1.07 to 1.09, 1.07 to 1.10 and 0.47 to 0.48 ns at
+       ss_cold, and 0.58 to 0.61, 0.57 to 0.59 and 0.25 ns at ff_hot, against
+       0.71 to 0.73, 0.69 to 0.72 and 0.33 to 0.35 ns, 1.00 to 1.05, 0.99 to
+       1.04 and 0.43 to 0.44 ns, and 0.59 to 0.61, 0.57 to 0.59 and 0.27 to
+       0.28 ns on the threshold rig in the same run.
    * - E6
      - The sign-off took 285 core-minutes in a clean-clone run, past what a
        2-core CI machine can do in 120 minutes.
@@ -376,11 +378,12 @@ configurations ended SIGNOFF PASS on a clean clone (commit c19f1a5).
      - Every transient prints ngspice's iteration count and every deck its
        CPU time, and ``.ci/run`` sums both by bench. The levers and what they
        gave are listed below the table.
-     - ``.ci/run``. In the clean-clone CI run of ee02918 the sign-off took
-       1,586,480 transient iterations and 182.3 CPU-minutes, 151,771
-       iterations of them for the new row threshold_normal. The rows that
-       c19f1a5 had took 1,434,709 iterations, 72.8 % of its 1,970,789, so the
-       targets of 60 % and 180 CPU-minutes are missed (pending cpu.budget).
+     - ``.ci/run``. In the clean-clone CI run of 9bc2c98 the sign-off took
+       1,675,061 transient iterations and 185.9 CPU-minutes, 151,368
+       iterations of them for the row threshold_normal and 96,519 for the
+       core's configuration. The rows that c19f1a5 had took 1,427,174
+       iterations, 72.4 % of its 1,970,789, so the targets of 60 % and
+       180 CPU-minutes are missed (pending cpu.budget).
    * - E7
      - The datasheet gave no input kickback.
      - minor
@@ -454,13 +457,27 @@ The reference for E6 is the sign-off of c19f1a5 with nothing changed but the
 iteration counts of its transients (commit 1495319), run once on this machine:
 1,970,789 transient iterations (1,784,851 in the converter's configuration,
 185,938 in the slice's) and 249.3 CPU-minutes, the latter on a machine that
-was busy with other runs. By bench, the clean-clone CI run of ee02918 took
-these iterations against it: thresholds 274,562 (408,321), drift 119,087
-(177,506), supply 176,524 (269,222), thresholds_fast 157,601 (247,128), model
-209,263 (269,375), ramp 138,954 (175,316), step 71,078 (88,623), centres
-69,619 (89,648), startup 24,690 (30,666), power 22,813 (29,046) and the slice
-170,518 (185,938). The slice bench gained little, since its phase lines now
+was busy with other runs. By bench, the clean-clone CI run of 9bc2c98 took
+these iterations against it: thresholds 270,301 (408,321), drift 117,108
+(177,506), supply 174,549 (269,222), thresholds_fast 156,144 (247,128), model
+206,548 (269,375), ramp 138,861 (175,316), step 70,917 (88,623), centres
+69,469 (89,648), startup 24,699 (30,666), power 26,613 (29,046) and the slice
+171,965 (185,938). The slice bench gained little, since its phase lines now
 carry six more slices (E5).
+
+The drawn core added the core's configuration, whose core bench runs once at tt
+and once more under its coupling fault. In the CI run of b2712a3 the two runs
+took 48,211 and 48,308 iterations, 96,519 in all. That run also voided the
+power row, whose bench stopped with 'Timestep too small' on vrefp once it
+simulated the extracted core (Design failures, Timestep too small in the power
+bench). The power bench now runs at reltol 2e-4 and took 26,613 iterations in
+the CI run of 9bc2c98, against 22,813 in that of ee02918, before the core was
+drawn. The ramp, step, centres and startup benches on the extracted core took
+within 0.3 % of their iterations at ee02918. In all, the sign-off of 9bc2c98
+took 1,675,061 iterations and 185.9 CPU-minutes, of which the core's
+configuration took the same 96,519 iterations and 13.2 CPU-minutes. Its two
+runs of about 6 minutes each run alone, so its spec and fault steps took 380
+and 384 s of the 2196 s of ``.ci/run``.
 
 Review of the drawn-core plan
 -----------------------------
@@ -512,15 +529,17 @@ signoff's rules for drawn blocks and the benches before the core was drawn.
        slice's coupling capacitor on the p side only (0.84 fF onto gp against
        0.07 fF as drawn). LVS passes it, and it moves t4 by 1.2 to 3.2 mV.
      - Fault coupled_phase: the centres all right and one flip (0.598 V read
-       as code 4) at tt (run coupled3 at commit 2a73c8d); fault wrong_tap
-       fails LVS.
+       as code 4) at tt (run coupled3 at commit 2a73c8d, and the same in the
+       clean-clone CI run of 9bc2c98); fault wrong_tap fails LVS.
    * - C4
      - The core row's cost was not stated, against a sign-off already over
        its two-core budget.
      - moderate
      - One run of the core bench at tt, 23 conversions of 100 ns.
-     - The core bench took 48,211 transient iterations and 6.0 CPU-minutes
-       (run core2); see cpu.budget in the open items for the whole.
+     - The core bench took 48,211 transient iterations and 6.1 CPU-minutes in
+       the clean-clone CI run of 9bc2c98, and the core's configuration with
+       its coupling fault 96,519 iterations and 13.2 CPU-minutes; see
+       cpu.budget in the open items for the whole.
    * - C5
      - A LEF that no configuration names is never checked, and the core's
        LU.b and spacing counts would gate nothing.

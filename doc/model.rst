@@ -90,8 +90,8 @@ Results
 -------
 
 The datasheet (Model) gives the agreement and the DNL of the sign-off run. In
-that run (the clean-clone CI run of commit ee02918) the gains in front of the
-latch at tt were 5.39 to 5.48 (alpha 0.68, A 5.5 to 5.6, beta 0.72). The
+that run (the clean-clone CI run of commit 9bc2c98) the gains in front of the
+latch at tt were 5.34 to 5.43 (alpha 0.68, A 5.5 to 5.6, beta 0.72). The
 transistor thresholds of the model bench agree with the threshold bench's at
 seeds 1 to 4 within one bisection step (0.19 mV), which shows that both draw the
 same mismatch.
