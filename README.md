@@ -29,12 +29,16 @@ the decision.
 
 Every row of the specification and the project's own rows, with the worst
 figure of each corner over its seeds, from the sign-off of `.ci/run` on a clean
-clone of commit ee02918. Every transistor row runs on the drawn and extracted
-slice (capacitance only, from Magic through `signoff`) in all seven places,
-with the ladder, the bias and the controller's kit cells as schematics and the
-controller's own phases. Both configurations end SIGNOFF PASS, and the planted
-faults (three in the converter, two in the slice's layout) are caught. Items
-still open stand in `signoff/pending` with their reason.
+clone of commit 9bc2c98. The ramp, power, centres, step and start-up rows
+simulate the drawn core's flat extraction (slices, ladder, bias and busses)
+with the controller's kit cells. The threshold rows and the model bench keep
+seven drawn and extracted slices (capacitance only, from Magic through
+`signoff`), with the ladder, the bias and the controller's kit cells as
+schematics and the core's wiring as estimates from its extraction, and the
+noise row runs one extracted slice. All three configurations end SIGNOFF PASS,
+and the planted faults (three in the converter, two in the core, two in the
+slice) are caught. The stretch row dnl, which gates nothing, is missed at
+ff_hot. Items still open stand in `signoff/pending` with their reason.
 
 The converter (`signoff/azflash.toml`):
 
@@ -96,18 +100,18 @@ From the sign-off values of the clean-clone CI run of commit 9bc2c98.
 | core_wide_spacing | at most 0 | 0 |  |  | drawn core |
 <!-- end of rows -->
 
-In that run the whole of `.ci/run` took 1530 s (26 minutes) on 8 cores, and
-its sign-off 182.3 CPU-minutes (180.3 of them in ngspice) and 1,586,480
-transient iterations, of which the new row threshold_normal took 151,771. The
-longest bench run was the ramp at tt with 376 s. `.ci/run` prints each bench's
-iterations and CPU-minutes. The rows that commit c19f1a5 already had took
-1,434,709 iterations, 72.8 % of the 1,970,789 of its own sign-off with only the
-counts added (commit 1495319, run on this machine). A later clean-clone run of
-commit d23683c, which changes no netlist or bench, gave the same iterations and
-figures in 213.4 CPU-minutes (1745 s), so the CPU time varies with the
-machine's state while the counts do not. The budgets of 60 % of those
-iterations and 180 CPU-minutes are therefore missed, which the pending list
-records with the levers tried.
+In that run the whole of `.ci/run` took 2196 s (37 minutes) on 8 cores, over
+the 30 minutes that CI aims at. Its sign-off took 185.9 CPU-minutes, 182.8 of
+them in ngspice, and 1,675,061 transient iterations. The row threshold_normal
+took 151,368 of these iterations. The core's configuration took 96,519
+iterations and 13.2 CPU-minutes for one run of the core bench at tt and one of
+its coupling fault. Each of these two runs ran alone in its step, so the core's spec and
+fault steps took 380 and 384 s, and the fault's run (381 s) was the longest
+bench run. `.ci/run` prints each bench's iterations and CPU-minutes. The rows
+that commit c19f1a5 already had took 1,427,174 iterations, 72.4 % of the
+1,970,789 of its own sign-off with only the counts added (commit 1495319, run
+on this machine). The budgets of 60 % of those iterations and 180 CPU-minutes
+are therefore missed, which the pending list records with the levers tried.
 
 Other figures:
 
@@ -117,7 +121,7 @@ Other figures:
 | byp rise ahead of the delayed ph_b's fall as the bypass turns on (7 turn-ons), and the peak of ph_o meanwhile | 0.53 ns and 33 mV (tt), 0.77 ns and 26 mV (ss_cold), 0.47 ns and 50 mV (ff_hot) | same run |
 | thresholds without mismatch, t1 to t7 | -0.47 to -0.84 mV (tt), -0.09 to -0.66 mV (ss_cold), -0.66 to -1.03 mV (ff_hot) | extracted slices with the core's wiring estimates, `signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0` at commit 2a73c8d (run staircase_rig, part of `make staircase`) |
 | input kickback through 1 kOhm, and with 5 pF at the pin | up to 285 mV at a rail and 41 mV in the window; 44 mV and 2.5 mV with 5 pF | extracted core, `make kickback` at commit 2a73c8d (runs kickback and kickback_codes) |
-| vcm when reset is released 2 us after power-up | 0.700 V | extracted, startup run of the same CI run |
+| vcm when reset is released 2 us after power-up | 0.733 V | extracted core, startup run of the clean-clone CI run of commit 9bc2c98 |
 | controller | 85 cells, 10 flip-flops, 1 latch, 736 MOSFETs; of these, the 50 cells that drive the phases (5 flip-flops, 1 latch, 412 MOSFETs) run in the threshold benches | `make ctrl-count` |
 
 ### The drawn slice
@@ -229,7 +233,7 @@ must agree with the count in its log.
 `tools/flow_figures.py` reads all of these and stops with an error on a missing
 or garbled report, on a driver without parasitics, on a loop that the timer cut
 by itself, and on any change to the phase stage. The figures below come from
-the clean-clone CI run of commit ee02918.
+the clean-clone CI run of commit 9bc2c98.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
@@ -238,8 +242,8 @@ the clean-clone CI run of commit ee02918.
 | worst hold slack | 0 ns | 0.30 ns (valid) | 0.12 ns (valid) |
 | pins over the slew or capacitance limit | 0 | 0 | 0 |
 
-The flow took 57 s wall and 53 s of CPU time on two cores (`NUM_CORES=2`), and
-the two STA runs about a second more.
+The flow took 48 s wall and 52 s of CPU time on two cores (`NUM_CORES=2`), and
+the two STA runs a quarter of a second more.
 
 The settings in `flow/orfs/config.mk` that depart from the platform's are these:
 
