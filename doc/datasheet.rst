@@ -709,7 +709,7 @@ Runs
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` on a clean clone of commit 9bc2c98, which runs ``signoff
+     - ``.ci/run`` on a clean clone of commit 9bc2c98 with an empty HOME, which runs ``signoff
        run`` on the three configurations. The performance tables,
        the threshold, transfer and linearity plots and the figures of the
        power, model, phase, normal-conversion and flow sections come from its

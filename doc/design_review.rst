@@ -535,7 +535,8 @@ signoff's rules for drawn blocks and the benches before the core was drawn.
      - The core row's cost was not stated, against a sign-off already over
        its two-core budget.
      - moderate
-     - One run of the core bench at tt, 23 conversions of 100 ns.
+     - One run of the core bench at tt, 23 conversions of 100 ns, of which
+       the first, before any valid code, is not judged.
      - The core bench took 48,211 transient iterations and 6.1 CPU-minutes in
        the clean-clone CI run of 9bc2c98, and the core's configuration with
        its coupling fault 96,519 iterations and 13.2 CPU-minutes; see
