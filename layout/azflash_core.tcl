@@ -110,7 +110,9 @@ foreach {net y} $bus_y {
 foreach net {vbn vcm} {pad via4 $bias_edge [dict get $bus_y $net]}
 
 # vbn leaves each slice at the left end of its tail-gate track, under the
-# capacitor array's edge, and rises in the lane left of the slice
+# capacitor array's edge, and rises in the lane left of the slice. The lane
+# lines are 0.38 um wide, just under the 0.39 um above which the kit's
+# wide-line spacing applies.
 set vbn_track 32.77
 foreach k $slices {
     set x [expr {[centre $k] - 12.13}]

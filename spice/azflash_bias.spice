@@ -12,13 +12,13 @@ xmpr vcm pd vdd vdd sg13_lv_pmos w=4u l=1u            $ 10 uA into the replica
 
 * replica of one preamp half
 xmr1 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u       $ four fingers as one input device's, same W/L and current
-xmr2 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u
-xmr3 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u
-xmr4 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u
+xmr2 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u       $ second finger
+xmr3 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u       $ third finger
+xmr4 vcm vcm vr vss sg13_lv_nmos w=2.5u l=0.5u       $ fourth finger
 xrr1 vr r1 vss rppd w=0.5u l=17u                      $ 36 kOhm in four segments as the loads': 0.38 V for the tail, vcm 0.73 V at typical
-xrr2 r1 r2 vss rppd w=0.5u l=17u
-xrr3 r2 r3 vss rppd w=0.5u l=17u
-xrr4 r3 vss vss rppd w=0.5u l=17u
+xrr2 r1 r2 vss rppd w=0.5u l=17u                      $ second segment
+xrr3 r2 r3 vss rppd w=0.5u l=17u                      $ third segment
+xrr4 r3 vss vss rppd w=0.5u l=17u                     $ fourth segment
 
 * vcm decoupling
 xcd1 vcm vss cap_cmim w=25u l=27u                     $ about 1 pF each

@@ -32,16 +32,24 @@ def held_case(path, inputs=INPUTS, thresholds=THRESHOLDS, override=None, **optio
     return write_case(path, vin, decisions, codes, **options)
 
 
-def run(path, *options):
+def script(path, *options):
     return subprocess.run(
         [sys.executable, str(SCRIPT), str(path), "--vdd", str(VDD), f"--lead={LEAD!r}",
-         "--near", "2e-3", *options], capture_output=True, text=True, timeout=60)
+         *options], capture_output=True, text=True, timeout=60)
+
+
+def run(path, *options):
+    return script(path, "--near", "2e-3", *options)
+
+
+def parsed(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
 def figures(path, *options):
     result = run(path, *options)
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}, result.stdout
+    return parsed(result), result.stdout
 
 
 def test_ideal(tmp_path):
@@ -116,10 +124,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_near_outside_its_range_is_refused(tmp_path):
-    path = held_case(tmp_path / "ideal.dat")
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(path), "--vdd", str(VDD), f"--lead={LEAD!r}",
-         "--near", "4e-3"], capture_output=True, text=True, timeout=60)
+    result = script(held_case(tmp_path / "ideal.dat"), "--near", "4e-3")
     assert result.returncode == 2
 
 
@@ -132,15 +137,11 @@ def staircase_inputs(number):
 
 
 def run_staircase(path, number):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), str(path), "--vdd", str(VDD), f"--lead={LEAD!r}",
-         "--staircase", str(number)], capture_output=True, text=True, timeout=60)
+    return script(path, "--staircase", str(number))
 
 
 def staircase_figures(path, number):
-    result = run_staircase(path, number)
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return parsed(run_staircase(path, number))
 
 
 def test_staircase_finds_a_raised_threshold(tmp_path):
