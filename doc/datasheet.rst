@@ -201,9 +201,13 @@ Since the input plate follows vin through auto-zero, a large change of vin
 between ph_g falling and ph_o falling (the last 25 ns of auto-zero at 10 MS/s)
 drives the preamp out of its linear range while the storage capacitors are
 charged, and that conversion's code is lost. The code is kept right when vin
-changes by at most 40 mV (5 LSB) in that interval, which is a slew of 1.6 V/us
-at the input. The next conversion whose auto-zero sees a settled input is right
-again, which the ``settled_input`` row checks.
+steps by at most 40 mV (5 LSB) early in that interval and then holds. An input
+that is still moving when ph_o falls is not covered, since the preamp output and
+the storage capacitors have not caught up with it: a ramp of 40 mV over the
+whole interval (1.6 V/us) gives a valid code one off at tt, ss_cold and
+ff_hot, also with the recommended 5 pF at the pin (tt) (run slew_ramp). The
+next conversion whose auto-zero sees a settled input is right again, which the
+``settled_input`` row checks.
 
 .. list-table::
    :header-rows: 1
@@ -221,10 +225,10 @@ again, which the ``settled_input`` row checks.
      - 160 mV
      - 80 mV
 
-The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, 1.5 ns after ph_g
-falls, landing half an LSB above or below each tap, on the threshold rig's
-extracted slices with the core's wiring estimates (run az_slew at commit
-2a73c8d).
+The steps tried were 40, 80, 120, 160, 240, 340 and 450 mV, each on one slice
+(slice k the k-th size), 1.5 ns after ph_g falls, landing half an LSB above or
+below that slice's tap, on the threshold rig's extracted slices with the core's
+wiring estimates (run az_slew at commit 2a73c8d).
 
 Input kickback
 --------------
@@ -721,6 +725,13 @@ Runs
    * - az_slew
      - ``signoff sim signoff/azflash.toml az_slew --corner tt,ss_cold,ff_hot
        -j 3 --out build/runs/az_slew`` at commit 2a73c8d.
+   * - slew_ramp
+     - The run reported in the issue 'Datasheet: the input slew condition
+       holds for a step early in the interval, not for a 1.6 V/us ramp'
+       (What fails), not a bench of the project: the whole converter on the
+       drawn core's extraction with the synthesised controller, no mismatch,
+       vin from 1 kOhm ramping 40 mV between the clock edges that make ph_g
+       and ph_o fall, from the centre of code 1 to that of code 6 and back.
    * - staircase_rig
      - ``signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot
        --samples 0 -j 3 --out build/runs/staircase_rig`` at commit 2a73c8d,

@@ -193,8 +193,9 @@ otherwise.
        step larger than the preamp's linear range saturates it while Cs is
        charged.
      - moderate
-     - Characterised with the az_slew bench: the largest change of vin
-       between ph_g falling and ph_o falling that keeps every code right is
+     - Characterised with the az_slew bench, which steps each slice's input
+       1.5 ns after ph_g falls, slice k by the k-th size: the largest size up
+       to which every slice keeps its code is
        120 mV rising and 40 mV falling at tt, 80 and 40 mV at ss_cold, 160 and
        80 mV at ff_hot (``signoff sim signoff/azflash.toml az_slew --corner
        tt,ss_cold,ff_hot``). No cheap change of circuit or timing was found.
@@ -230,6 +231,12 @@ otherwise.
        (``signoff sim signoff/azflash.toml long_run --corner tt``, and the same
        at the other corners). It has no row, since one run takes 46 to 53
        CPU-minutes.
+   * - D7
+     - The datasheet read D4's 40 mV step as a 1.6 V/us slew; a 40 mV ramp
+       ending as ph_o falls gives a valid code one off.
+     - moderate
+     - The condition names an early step.
+     - Datasheet, Input slew condition (run slew_ramp).
 
 The controller's 698 MOSFETs made each threshold search 1.7 times as costly as
 with ideal phases. We tried reltol 1e-3 for the searches. At typical it made a
