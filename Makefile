@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all test signoff raw crossings clean
 
-all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds build/layout/azflash_core.gds
+all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds build/layout/azflash_core.gds \
+	build/wiring/core_wiring.inc
 
 include flow/ctrl.mk
 include layout/layout.mk

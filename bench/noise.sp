@@ -12,7 +12,8 @@ rrn vrefn_s vrefn 100
 ib vdd ibias 10u
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 azflash_ladder
 * tap wiring, from the core's extraction as in the threshold rig
-cwt t4 0 9f
+.include ../build/wiring/core_wiring.inc
+cwt t4 0 {cw_t4}
 xbias ibias vbn vcm vdd 0 azflash_bias
 vi vs 0 dc 0.6 ac 1
 ri vs vin 1k

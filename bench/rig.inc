@@ -70,33 +70,34 @@ vrate rate_s 0 {vdd * rate}
 rrate rate_s rate 1k
 xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_timing
 
-* Wiring of the drawn core outside its slices, taken from the core's extraction: each
-* net's capacitance there less that of its ports in the seven extracted slices
-* (tools/net_caps.py on both extractions). vin is one bus in the core, shared here
-* among the seven inputs.
-cwb ph_b 0 37f
-cwl ph_l 0 25f
-cwe ph_e 0 38f
-cwg ph_g 0 49f
-cwo ph_o 0 32f
-cwa ph_a 0 35f
-cwy byp 0 39f
-cwvcm vcm 0 90f
-cwvbn vbn 0 71f
-cw1 t1 0 9f
-cw2 t2 0 9f
-cw3 t3 0 9f
-cw4 t4 0 9f
-cw5 t5 0 9f
-cw6 t6 0 9f
-cw7 t7 0 9f
-cwi1 vin1 0 8f
-cwi2 vin2 0 8f
-cwi3 vin3 0 8f
-cwi4 vin4 0 8f
-cwi5 vin5 0 8f
-cwi6 vin6 0 8f
-cwi7 vin7 0 8f
+* Wiring of the drawn core outside its slices, which the build writes from the flat
+* extractions of the core and the slice (tools/core_wiring.py): each net's capacitance
+* in the core less that of its ports in the seven slices. vin is one bus in the core,
+* shared here among the seven inputs.
+.include ../build/wiring/core_wiring.inc
+cwb ph_b 0 {cw_ph_b}
+cwl ph_l 0 {cw_ph_l}
+cwe ph_e 0 {cw_ph_e}
+cwg ph_g 0 {cw_ph_g}
+cwo ph_o 0 {cw_ph_o}
+cwa ph_a 0 {cw_ph_a}
+cwy byp 0 {cw_byp}
+cwvcm vcm 0 {cw_vcm}
+cwvbn vbn 0 {cw_vbn}
+cw1 t1 0 {cw_t1}
+cw2 t2 0 {cw_t2}
+cw3 t3 0 {cw_t3}
+cw4 t4 0 {cw_t4}
+cw5 t5 0 {cw_t5}
+cw6 t6 0 {cw_t6}
+cw7 t7 0 {cw_t7}
+cwi1 vin1 0 {cw_vin}
+cwi2 vin2 0 {cw_vin}
+cwi3 vin3 0 {cw_vin}
+cwi4 vin4 0 {cw_vin}
+cwi5 vin5 0 {cw_vin}
+cwi6 vin6 0 {cw_vin}
+cwi7 vin7 0 {cw_vin}
 
 * end, step cap and reltol of the transients, read by the search
 * The searches run at reltol 2e-4, 1.2 times faster than at 1e-4, where 7 of the 112

@@ -36,19 +36,23 @@ vrate rate 0 0
 xctrl clk rst_n az_en rate ph_b ph_l ph_e ph_g ph_o ph_a byp vdd 0 azflash_ctrl_timing
 
 * Phase lines carry the six other slices, taken as the largest charge per volt of one
-* extracted slice over the three corners (phase_load bench) times six, and the core's
-* wiring outside its slices, as in the threshold rig
-cwb ph_b 0 177f
-cwl ph_l 0 150f
-cwe ph_e 0 133f
-cwg ph_g 0 174f
-cwo ph_o 0 152f
-cwa ph_a 0 160f
-cwy byp 0 139f
-cwt t4 0 9f
-cwvcm vcm 0 90f
-cwvbn vbn 0 71f
-cwi vin 0 8f
+* extracted slice over the three corners (phase_load bench) times six, to 5 fF, and the
+* core's wiring outside its slices, which the build writes from the core's extraction
+* as for the threshold rig (tools/core_wiring.py)
+.include ../build/wiring/core_wiring.inc
+.param six_ph_b=140f six_ph_l=125f six_ph_e=95f six_ph_g=125f six_ph_o=120f six_ph_a=125f
+.param six_byp=100f
+cwb ph_b 0 {six_ph_b + cw_ph_b}
+cwl ph_l 0 {six_ph_l + cw_ph_l}
+cwe ph_e 0 {six_ph_e + cw_ph_e}
+cwg ph_g 0 {six_ph_g + cw_ph_g}
+cwo ph_o 0 {six_ph_o + cw_ph_o}
+cwa ph_a 0 {six_ph_a + cw_ph_a}
+cwy byp 0 {six_byp + cw_byp}
+cwt t4 0 {cw_t4}
+cwvcm vcm 0 {cw_vcm}
+cwvbn vbn 0 {cw_vbn}
+cwi vin 0 {cw_vin}
 
 .control
 * Bisection over 6 mV around the tap in five steps, 0.19 mV at the end, as in the rig.

@@ -508,10 +508,11 @@ signoff's rules for drawn blocks and the benches before the core was drawn.
      - The slice, ladder, bias and core schematics hold devices only. The
        threshold rig, the slice bench and the noise bench carry their own
        estimates of the core's wiring: each net's capacitance in the core's
-       extraction less that of its ports in the seven extracted slices
-       (``tools/net_caps.py``). That is 25 to 49 fF on the phase lines, 90 fF
-       on vcm, 71 fF on vbn, 9 fF a tap and 8 fF a slice's share of the vin
-       bus.
+       extraction less that of its ports in the seven extracted slices,
+       which the build writes from flat extractions of both
+       (``tools/core_wiring.py``). For the core of 9bc2c98 that is 25 to 49
+       fF on the phase lines, 90 fF on vcm, 71 fF on vbn, 9 fF a tap and 8 fF
+       a slice's share of the vin bus.
      - LVS of azflash_core in ``signoff run signoff/core.toml``.
    * - C2
      - With the core listed only in its own configuration, every

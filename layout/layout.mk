@@ -24,6 +24,23 @@ $(LAYOUT_BUILD)/azflash_core.gds: layout/azflash_core.tcl layout/azflash_ladder.
 
 $(LAYOUT_BUILD)/azflash_core.lef: $(LAYOUT_BUILD)/azflash_core.gds
 
+# Flat extractions of the slice and the core, capacitance only, and from them the core's
+# wiring outside its slices, which the threshold rig, the slice bench and the noise bench
+# include (tools/core_wiring.py). Magic writes its .ext files where it runs.
+WIRING_BUILD ?= build/wiring
+
+$(WIRING_BUILD)/%.spice: $(LAYOUT_BUILD)/%.gds tools/extract_flat.tcl
+	@mkdir -p $(WIRING_BUILD)
+	cd $(WIRING_BUILD) && GDS=$(abspath $<) CELL=$* OUT=$*.spice \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath tools/extract_flat.tcl) \
+		</dev/null >$*.log 2>&1 || { tail -3 $*.log; exit 1; }
+
+$(WIRING_BUILD)/core_wiring.inc: $(WIRING_BUILD)/azflash_core.spice $(WIRING_BUILD)/azflash_slice.spice \
+		tools/core_wiring.py tools/net_caps.py
+	$(LAYOUT_PYTHON) tools/core_wiring.py --core $(WIRING_BUILD)/azflash_core.spice \
+		--core-cell flat_azflash_core --slice $(WIRING_BUILD)/azflash_slice.spice \
+		--slice-cell flat_azflash_slice -o $@
+
 .PHONY: slice-layout slice-png core-layout core-png
 core-layout: $(LAYOUT_BUILD)/azflash_core.gds
 

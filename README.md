@@ -152,7 +152,11 @@ where the slice has no Metal5, and each drops a via onto its column in every
 slice, so a phase line crosses both halves of a slice alike. The taps rise in the
 4.4 um lanes between the slices' capacitor arrays and turn in just above them.
 `make` builds the GDS and the LEF (`build/layout/azflash_core.lef`), and
-`make core-png` draws the picture above.
+`make core-png` draws the picture above. `make` also extracts the core and the
+slice flat with Magic (`tools/extract_flat.tcl`) and writes from them the core's
+wiring outside its slices (`build/wiring/core_wiring.inc`, by
+`tools/core_wiring.py`), which the threshold rig, the slice bench and the noise
+bench include.
 
 The controller sits above the core. Positions are in the core's coordinates,
 with slice 4 centred at x = 0 and the slices' bottom at y = 0.
@@ -320,7 +324,7 @@ middle changes.
 | rtl/ | the controller and its testbench |
 | flow/ | synthesis onto sg13g2_stdcell, and the controller's place and route (`route.sh`, `sta.tcl`, and the flow's configuration and SDC in `orfs/`) |
 | model/ | the Python model of the converter; the Model document gives its equations and where its figures come from |
-| tools/ | the SPICE writer of the synthesised controller, the figures of its flow run, the GDS fix-up, the layout rules and the layout plot |
+| tools/ | the SPICE writer of the synthesised controller, the figures of its flow run, the GDS fix-up, the layout rules, the layout plot, and the flat extraction and wiring estimates of the core |
 | bench/ | ngspice testbenches and their measurement scripts |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | layout/ | the Magic script that draws the slice, and its make rules |
