@@ -3,10 +3,15 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all test signoff raw crossings clean
+.PHONY: all wiring test signoff raw crossings clean
 
-all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds build/layout/azflash_core.gds \
-	build/wiring/core_wiring.inc
+# The product: the controller's netlist and the drawn slice and core
+all: build/ctrl/azflash_ctrl.spice build/layout/azflash_slice.gds build/layout/azflash_core.gds
+
+# What the benches take from the product: the core's wiring outside its slices, from
+# its extraction. It is kept out of all, so that a layout whose core no longer connects
+# still builds and LVS names the fault, not this step.
+wiring: build/wiring/core_wiring.inc
 
 include flow/ctrl.mk
 include layout/layout.mk
@@ -14,12 +19,12 @@ include layout/layout.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all wiring
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 # Raw thresholds with auto-zero off, for the datasheet. Kept out of CI, since its
 # 24 runs of 6 to 8 minutes take about 2.6 CPU-hours.
-raw: all
+raw: all wiring
 	signoff sim signoff/azflash.toml raw --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/signoff/raw
 
 # Corners and crossings document, kept out of CI. The headroom bench probes devices by
@@ -27,7 +32,7 @@ raw: all
 CROSS := signoff sim corners/crossings.toml
 ALL_CORNERS := tt,ss_cold,ff_hot,ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs
 CROSSINGS := ss_hv_cold,ff_lv_hot,ss_lv_hot,ss_bcs,ff_wcs
-crossings: all
+crossings: all wiring
 	$(CROSS) noise --corner $(ALL_CORNERS) -j 3 --out build/runs/noise
 	$(CROSS) noise --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/runs/noise_sch
 	$(CROSS) headroom --corner $(ALL_CORNERS) --schematic -j 3 --out build/runs/headroom_sch
@@ -50,7 +55,7 @@ kickback: all
 # beside the threshold rig's without mismatch, for the corners document. Kept out of CI,
 # since its 21 staircases take about an hour of ngspice's CPU time.
 .PHONY: staircase
-staircase: all
+staircase: all wiring
 	signoff sim signoff/core.toml staircase --corner tt,ss_cold,ff_hot --at number=1,2,3,4,5,6,7 -j 3 --out build/runs/staircase
 	signoff sim signoff/azflash.toml thresholds --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/runs/staircase_rig
 	$(PYTHON) tools/staircase_gap.py build/runs/staircase/spec/staircase build/runs/staircase_rig/spec/thresholds

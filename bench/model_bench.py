@@ -144,10 +144,11 @@ def noise_deck(header, netlist, vdd):
     for line in (ROOT / "bench" / "noise.sp").read_text().splitlines()[1:]:
         if line.lower().startswith(".include ../spice/"):
             continue
-        if line.lower().startswith(".include noise_sum.inc"):
-            line = f".include {ROOT / 'bench' / 'noise_sum.inc'}"
         if line.lower().startswith(".include cpu_time.inc"):
             continue
+        if line.lower().startswith(".include "):
+            # the deck runs in the run folder: its other includes are the bench's own
+            line = f".include {(ROOT / 'bench' / line.split()[1]).resolve()}"
         if line.lower().strip() == ".end":
             lines.append(f".param vdd={vdd}")
         lines.append(line)

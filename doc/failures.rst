@@ -259,3 +259,17 @@ Timestep too small in the power bench
   100 Ohm, a node far faster than any other, and the converter benches run at
   reltol 3e-4. The power bench now runs at 2e-4. At 1e-4, and with the default
   trtol, it gave the same power within 0.1 uW.
+
+The short_loads fault cut the core's busses from its slices
+  Once the build wrote the core's wiring from its extraction, the first CI run
+  with it (clone of commit 4085410) failed the planted fault short_loads at its
+  build. The fault's quarter-length loads had made the slice's load row 13 um
+  lower, and every row above it with them, so in the faulted core no bus
+  reached a slice, and the generator refused the negative wiring it found. The
+  patch now keeps the rows above the loads in place, and the faulted slice and
+  core pass DRC and LVS. The fault wrong_tap, which shorts t3 to t4, would have
+  stopped the same step with no net t3 before LVS could name it, so the wiring
+  is its own make target, which CI and the faults that simulate build, and no
+  longer part of all. The same run voided model_agreement, since the model
+  bench copies the noise bench into its run folder, where the new relative
+  include was not found; the model bench makes those includes absolute now.

@@ -197,3 +197,13 @@ def test_missing_environment_fails(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         model_bench.main([])
     assert stop.value.code != 0
+
+
+def test_noise_deck_includes_the_benchs_files_from_anywhere():
+    # the deck runs in the run folder, so the noise bench's own includes are made absolute
+    deck = model_bench.noise_deck("header.lib", "cells.spice", 1.2)
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    root = model_bench.ROOT
+    assert includes == ["header.lib", "cells.spice", str(root / "build" / "wiring" / "core_wiring.inc"),
+                        str(root / "bench" / "noise_sum.inc")]
+    assert ".param vdd=1.2" in deck

@@ -152,11 +152,11 @@ where the slice has no Metal5, and each drops a via onto its column in every
 slice, so a phase line crosses both halves of a slice alike. The taps rise in the
 4.4 um lanes between the slices' capacitor arrays and turn in just above them.
 `make` builds the GDS and the LEF (`build/layout/azflash_core.lef`), and
-`make core-png` draws the picture above. `make` also extracts the core and the
+`make core-png` draws the picture above. `make wiring` extracts the core and the
 slice flat with Magic (`tools/extract_flat.tcl`) and writes from them the core's
 wiring outside its slices (`build/wiring/core_wiring.inc`, by
 `tools/core_wiring.py`), which the threshold rig, the slice bench and the noise
-bench include.
+bench include. CI and `make signoff` build both.
 
 The controller sits above the core. Positions are in the core's coordinates,
 with slice 4 centred at x = 0 and the slices' bottom at y = 0.
@@ -175,7 +175,7 @@ with slice 4 centred at x = 0 and the slices' bottom at y = 0.
 Set up once, then build and run the sign-off:
 
 ```
-make all
+make all wiring
 signoff run signoff/azflash.toml
 signoff run signoff/core.toml
 signoff run signoff/slice.toml
@@ -197,7 +197,8 @@ logic bench, the code counting of the ramp, the reset glitch count, the ngspice
 includes that search the thresholds and sum the noise, the reading of the
 controller's route report and STA logs, the kickback measurement, the project's
 layout rules, the sums of the sign-off's work, the datasheet tables and plots,
-and the model's thresholds, bubble correction and linearity.
+the core's wiring estimates, and the model's thresholds, bubble correction and
+linearity.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (with its Python
